@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Wake logic co-simulation subcircuit."""
+
+import argparse
+import re
+import sys
+
+INPUTS = ['clk', 'en', 'ready', 'period_sel3', 'period_sel2', 'period_sel1', 'period_sel0',
+          'width_sel3', 'width_sel2', 'width_sel1', 'width_sel0']
+OUTPUTS = ['wake', 'preset']
+HELD_PINS = {'D': 'vss', 'RESET_B': 'vdd', 'GATE': 'vss', 'SET_B': 'vdd', 'SCE': 'vss',
+             'SCD': 'vss', 'SCI': 'vss'}
+
+
+def clock_loads(path, clock):
+    text = open(path).read()
+    loads = []
+    for match in re.finditer(r'^\s*(sg13g2_\w+)\s+\S+\s*\((.*?)\);', text, re.M | re.S):
+        pins = dict(re.findall(r'\.(\w+)\(\s*([^)]*?)\s*\)', match.group(2)))
+        if any(pin in ('CLK', 'CLK_N') and net == clock for pin, net in pins.items()):
+            loads.append(match.group(1))
+    return loads
+
+
+def subckt_ports(path):
+    ports = {}
+    for line in open(path).read().replace('\n+', ' ').splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == '.subckt':
+            ports[fields[1]] = fields[2:]
+    return ports
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument('netlist', help='gate-level Verilog of the wake logic')
+    parser.add_argument('cells', help='SPICE netlist of the standard cells')
+    parser.add_argument('vvp', help='compiled Icarus model, absolute path')
+    parser.add_argument('output')
+    options = parser.parse_args()
+
+    loads = clock_loads(options.netlist, 'clk')
+    if not loads:
+        sys.exit(f'error: no cell on clk in {options.netlist}')
+    library = subckt_ports(options.cells)
+
+    lines = ['* wake_logic as an Icarus model behind XSPICE bridges',
+             '.subckt wake_logic vdd vss ' + ' '.join(INPUTS + OUTPUTS),
+             '',
+             '* Convert at half the supply',
+             '.model wake_logic_adc adc_bridge(in_low={vdd/2} in_high={vdd/2})',
+             '.model wake_logic_dac dac_bridge(out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n)',
+             f'.model wake_logic_model d_cosim simulation="ivlng" sim_args=["{options.vvp}"]',
+             '',
+             'aadc [' + ' '.join(INPUTS) + '] [' + ' '.join('d_' + n for n in INPUTS)
+             + '] wake_logic_adc',
+             'acore [' + ' '.join('d_' + n for n in INPUTS) + '] ['
+             + ' '.join('d_' + n for n in OUTPUTS) + '] wake_logic_model',
+             'adac [' + ' '.join('d_' + n for n in OUTPUTS) + '] ['
+             + ' '.join('a_' + n for n in OUTPUTS) + '] wake_logic_dac',
+             '',
+             '* Drive the outputs through the cell output resistance']
+    lines += [f'r_{name} a_{name} {name} 1k' for name in OUTPUTS]
+    lines += ['', f'* Load clk with the {len(loads)} clock inputs of the netlist, data held']
+    for index, kind in enumerate(loads):
+        if kind not in library:
+            sys.exit(f'error: cell {kind} has no subcircuit in {options.cells}')
+        nets = []
+        for pin in library[kind]:
+            if pin == 'VDD':
+                nets.append('vdd')
+            elif pin == 'VSS':
+                nets.append('vss')
+            elif pin in ('CLK', 'CLK_N'):
+                nets.append('clk')
+            elif pin in HELD_PINS:
+                nets.append(HELD_PINS[pin])
+            else:
+                nets.append(f'load{index}_{pin.lower()}')
+        lines.append(f'xload{index} ' + ' '.join(nets) + f' {kind}')
+    lines += ['.ends wake_logic', '']
+    open(options.output, 'w').write('\n'.join(lines))
+    print(f'wrote {options.output} with {len(loads)} clock loads: ' + ', '.join(
+        f'{loads.count(kind)} {kind}' for kind in sorted(set(loads))))
+
+
+if __name__ == '__main__':
+    main()
