@@ -37,9 +37,15 @@ option seed=1
 
 * Run past the first pulse
 echo "running 5.3 ms of the hold-off"
-tran 20n 5.3m
+tran 1u 5.3m 0 5u
 
 * Measure the edges against ready
+* Every result starts at -1, so a measurement that finds no edge fails its check.
+let t_ready = -1
+let t_preset = -1
+let t_wake = -1
+let t_wake_fall = -1
+let clk_high = -1
 meas tran t_ready when v(ready)=0.6 rise=1
 meas tran t_preset when v(preset)=0.6 fall=1
 meas tran t_wake when v(wake)=0.6 rise=1
@@ -60,8 +66,8 @@ if cycles_wake < 512 or cycles_wake > 520
 else
   echo "pass  wake rise after the hold-off"
 end
-if cycles_preset > 3
-  echo "FAIL  preset falls later than 3 cycles"
+if cycles_preset < 0 or cycles_preset > 3
+  echo "FAIL  preset does not fall within 3 cycles"
   let failures = failures + 1
 else
   echo "pass  preset falls within 3 cycles"
