@@ -5,8 +5,14 @@
 * control inverters
 xeni enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 xenp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xpri presetb preset vss vss sg13_lv_nmos w=0.3u l=0.13u
-xprp presetb preset vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* slow preset inverters
+* Long channels stretch the preset edges, because a nanosecond edge coupled through xst and xpt into the
+* high-impedance tail and replica nodes stopped the transient solver.
+xpri presetb preset vss vss sg13_lv_nmos w=0.15u l=2u
+xprp presetb preset vdd vdd sg13_lv_pmos w=0.15u l=2u
+xpdi presetd presetb vss vss sg13_lv_nmos w=0.15u l=2u
+xpdp presetd presetb vdd vdd sg13_lv_pmos w=0.15u l=2u
 
 * PMOS input pair, 32 um2 each for offset
 * vsample drives the diode side, so vctrl rises while vsample is above vref.
@@ -25,7 +31,7 @@ xcl vctrl vss cap_cmim w=72u l=72u
 * whose gate then sits where the ring control device carries a quarter of the floor current.
 xst itail presetb rep vdd sg13_lv_pmos w=0.3u l=0.13u
 xrep rep rep vss vss sg13_lv_nmos w=27u l=0.13u
-xpt vctrl preset rep vss sg13_lv_nmos w=0.3u l=0.13u
+xpt vctrl presetd rep vss sg13_lv_nmos w=0.3u l=0.13u
 
 * hold at vss while disabled
 xoff vctrl enb vss vss sg13_lv_nmos w=0.3u l=0.13u

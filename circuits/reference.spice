@@ -55,12 +55,24 @@ xsue sus enb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xsu vn k sus vdd sg13_lv_pmos w=0.15u l=20u
 
 * ready detector
-* A quarter-unit source against an eighth-unit sink: biased, the source wins and rdet sits near vdd.
-xrp rdet vpg vdd vdd sg13_lv_pmos w=1u l=8u
-xrn rdet vn vss vss sg13_lv_nmos w=0.5u l=4u
-xrk rdet enb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xri1n rb rdet vss vss sg13_lv_nmos w=0.15u l=1u
-xri1p rb rdet vdd vdd sg13_lv_pmos w=0.15u l=1u
+* A quarter-unit sink from vn against an eighth-unit source from vpg: rdet falls only once the NMOS side carries
+* current. A supply ramp leaves vpg behind vdd and turns the PMOS copies on early, which must not read as biased.
+xrp rdet vpg vdd vdd sg13_lv_pmos w=0.5u l=8u
+xrn rdet vn vss vss sg13_lv_nmos w=1u l=4u
+xrk rdet en vdd vdd sg13_lv_pmos w=0.15u l=1u
+
+* ready delay
+* An eighth-unit copy charges 37 fF once rdet is low, which holds ready low for about 15 us after the reference
+* is biased and so past the end of a fast supply ramp.
+xdp dsrc vpg vdd vdd sg13_lv_pmos w=0.5u l=8u
+xds rdel rdet dsrc vdd sg13_lv_pmos w=0.15u l=0.13u
+xdn rdel rdet vss vss sg13_lv_nmos w=0.3u l=0.13u
+xdc rdel vss cap_cmim w=5u l=5u
+
+* ready output
+* The first inverter is long so that its crowbar current on the slow rdel ramp stays small. It flips once an enable.
+xri1n rb rdel vss vss sg13_lv_nmos w=0.15u l=2u
+xri1p rb rdel vdd vdd sg13_lv_pmos w=0.15u l=2u
 xri2n ready rb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xri2p ready rb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 

@@ -7,6 +7,7 @@ set settle_band 0.05
 set ramp_level 0.95
 set residual_delay 50e-6
 set ready_hold 1e-6
+set live_level 0.5
 
 # Find where a signal enters its final band for good
 proc settle_time {times values final band} {
@@ -54,6 +55,22 @@ proc ready_problem {case times ready half t_start} {
         return "ready rises before en in the en case"
     }
     return ""
+}
+
+# Drop the part of a supply ramp below which no cell holds a level
+# Below half of the final supply the cells of the wake logic can't register ready at all, so the ready rule
+# starts there. The enable case is kept whole.
+proc live_part {case times ready half vdd} {
+    global final_fraction live_level
+    if {$case ne "ramp"} {
+        return [list $times $ready $half]
+    }
+    set vdd_final [measure::final_value $times $vdd $final_fraction]
+    set first 0
+    while {$first < [llength $vdd] && [lindex $vdd $first] < $live_level * $vdd_final} {
+        incr first
+    }
+    return [list [lrange $times $first end] [lrange $ready $first end] [lrange $half $first end]]
 }
 
 # Measure one case
@@ -104,7 +121,7 @@ proc startup_case {case} {
     return [dict create \
         start_us [expr {1e6 * ($t_settle - $t_start)}] \
         residual_na [expr {1e9 * $residual}] \
-        problem [ready_problem $case $times [dict get $table ready] $half $t_start]]
+        problem [ready_problem $case {*}[live_part $case $times [dict get $table ready] $half $vdd] $t_start]]
 }
 
 measure::main {

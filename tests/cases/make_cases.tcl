@@ -348,12 +348,16 @@ proc cases::startup_case {dir args} {
         normal {set ready [rise_at $t_ready 0.5 100e-9 1.0]}
         early {set ready [rise_at [expr {$t_ramp + 0.5e-6}] 0.5 100e-9 1.0]}
         glitch {
-            set ready [list {*}[rise_at 50e-6 0.5 100e-9 1.0] {*}[fall_at 60e-6 0.5 100e-9 1.0] \
+            set ready [list {*}[rise_at 70e-6 0.5 100e-9 1.0] {*}[fall_at 80e-6 0.5 100e-9 1.0] \
                            {*}[rise_at $t_ready 0.5 100e-9 1.0]]
         }
         falls {
             set ready [list {*}[rise_at $t_ready 0.5 100e-9 1.0] \
                            {*}[fall_at 250e-6 0.5 100e-9 1.0]]
+        }
+        low {
+            set ready [list {*}[rise_at 5e-6 0.5 100e-9 1.0] {*}[fall_at 30e-6 0.5 100e-9 1.0] \
+                           {*}[rise_at $t_ready 0.5 100e-9 1.0]]
         }
     }
     set times [grid $t_stop 2000 $vdd $ir $isu $ready]

@@ -60,6 +60,12 @@ test startup-2.5 {ready pulsing during the ramp} -body {
     check_failure [run_script startup_figures $dir] {rises 2 times in the ramp case} $start_figures
 } -result {}
 
+test startup-2.7 {ready high only below half of the final supply} -body {
+    set dir [case_dir]
+    set answer [cases::startup_case $dir -ready_ramp low]
+    check_figures [run_script startup_figures $dir] $answer $tolerances
+} -result {}
+
 test startup-2.6 {ready falling after it rose} -body {
     set dir [case_dir]
     cases::startup_case $dir -ready_ramp falls

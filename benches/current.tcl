@@ -1,0 +1,122 @@
+# Supply current of the locked wake-up timer
+#
+# The analog core is locked first with the wake logic co-simulated, because the logic as transistors makes
+# every time step about ten times dearer. The node voltages of the core at the end of that run then start
+# a short run of the whole circuit with the logic on transistors, whose current is read over 10 cycles.
+
+set root [pwd]
+set run $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set vdd $env(SIGNOFF_VDD)
+set pdk $env(PDK_ROOT)/ihp-sg13g2
+set cells $pdk/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+foreach needed [list $header $netlist $cells build/logic/wake_logic.spice build/logic/wake_logic_cosim.spice] {
+    if {![file exists $needed]} {
+        puts stderr "current: missing $needed"
+        exit 1
+    }
+}
+
+# Write the start-up file
+set init [open $run/.spiceinit w]
+puts $init "set num_threads=1"
+puts $init "set ng_nomodcheck"
+foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+    puts $init "osdi $pdk/libs.tech/ngspice/osdi/$model.osdi"
+}
+close $init
+
+# Write the shared part of both decks
+proc bench_top {title logic} {
+    global header netlist root
+    return "$title
+.include $header
+.include $netlist
+.include $root/circuits/timer_core.spice
+.include $root/circuits/wake_timer.spice
+.include $logic
+
+vsup vdd 0 {vdd}
+ven en_src 0 pwl(0 0 5u 0 5.005u {vdd})
+ren en_src en 1k
+rps3 ps3 0 10k
+rps2 ps2 0 10k
+rps1 ps1 0 10k
+rps0 ps0 0 10k
+rws3 ws3 0 10k
+rws2 ws2 0 10k
+rws1 ws1 0 10k
+rws0 ws0 0 10k
+xdut vdd 0 en ps3 ps2 ps1 ps0 ws3 ws2 ws1 ws0 wake wake_timer
+cwake wake 0 50f
+"
+}
+
+proc run_ngspice {deck log} {
+    global run
+    puts "current: running $deck"
+    if {[catch {exec ngspice -b $run/$deck > $run/$log 2>@1} message]} {
+        puts stderr "current: ngspice failed on $deck, see $log"
+        exit 1
+    }
+    set text [read [set handle [open $run/$log]]]
+    close $handle
+    if {[regexp {(?i)(timestep too small|simulation\(s\) aborted|error:)} $text]} {
+        puts stderr "current: $deck did not finish, see $log"
+        exit 1
+    }
+}
+
+# Lock the core with the logic co-simulated
+set deck [open $run/lock_core.sp w]
+puts $deck [bench_top "Wake-up timer lock before the current window" $root/build/logic/wake_logic_cosim.spice]
+puts $deck ".control
+tran 50n 1.2m
+wrnodev core_state.ic
+.endc
+.end"
+close $deck
+run_ngspice lock_core.sp lock_core.log
+
+# Keep the analog core nodes only
+set handle [open $run/core_state.ic]
+set state {}
+foreach line [split [read $handle] \n] {
+    if {[regexp {^\.ic v\(xdut\.xcore\.[^)]*\) = } $line]} {
+        lappend state $line
+    }
+}
+close $handle
+if {[llength $state] < 50} {
+    puts stderr "current: only [llength $state] core nodes in core_state.ic"
+    exit 1
+}
+puts "current: [llength $state] core nodes carried over"
+
+# Run the whole circuit on transistors from that state
+set deck [open $run/current.sp w]
+puts $deck [bench_top "Wake-up timer supply current with the logic on transistors" $cells]
+puts $deck ".include $root/build/logic/wake_logic.spice"
+puts $deck [join $state \n]
+puts $deck ".control
+save v(vdd) v(xdut.clk) i(vsup)
+tran 50n 140u
+set wr_singlescale
+set wr_vecnames
+let vdd = v(vdd)
+let clk = v(xdut.clk)
+let idd = -i(vsup)
+wrdata current.dat vdd clk idd
+.endc
+.end"
+close $deck
+run_ngspice current.sp current.log
+
+# Read the figures
+if {[catch {exec tclsh $root/scripts/current_figures.tcl 2>@1} figures]} {
+    puts stderr $figures
+    exit 1
+}
+puts $figures

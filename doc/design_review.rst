@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan of the wake-up timer was reviewed before design work started. Each finding below is a case that fails
+in the plan as first written, with the fix taken into the plan and the run that shows the fix. A covering run
+marked *pending* has a bench but no met row yet, and one marked *not built* has no bench yet. The list of open
+rows is ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Thirty-three registers on the 100 kHz clock cost about 32 fJ each per cycle with data held, about 90 nA
+       together, which leaves no room for the stretch goal.
+     - high
+     - Only a 3-bit counter and two clock gates see clk. Higher stages and the pin registers run on
+       sg13g2_lgcp_1 gated clocks. The logic line of the budget is computed from Liberty energies.
+     - supply_current row (current bench), pending
+   * - R2
+     - A starved ring node ramps over about 460 ns, and an ordinary inverter on it draws about 1.9 pJ of
+       crowbar energy per edge, over 300 nA at 100 kHz.
+     - high
+     - Every gate on a ring node or starved ramp is starved from iphase. One regenerative stage with capacitive
+       feedback makes the fast clock edge.
+     - phases_current row (phases_current bench)
+   * - R3
+     - The stock flow fills with decap cells, which leak about 50 pA/um2 and break rule M1.b.
+     - high
+     - FILL_CELLS holds plain fill cells only, and the current bench moves to the routed netlist once it exists.
+     - flow rows, not built
+   * - R4
+     - The iconv drain sits near 70 mV while the R-branch PMOS drain sits 0.3 V to 0.5 V below vdd, so the
+       Early effect shifts the mirror ratio by 2% to 5%.
+     - high
+     - A second diode in the R branch biases cascodes on every copy, so each copy drain sits at the R-branch
+       drain voltage.
+     - mirror_ratio and mirror_cascode rows (mirror bench at 1.08 V, 1.2 V and 1.32 V, every corner)
+   * - R5
+     - Node s and the ping-pong hold are two discrete poles per cycle. With large hold capacitors the phase
+       margin falls to about 44 degrees, which a single-delay model would miss.
+     - medium
+     - C_H is 0.3 C (0.6 pF), C_H2 is 0.1 pF against C_H1 of 0.6 pF. The loop model is to carry both poles.
+     - loop_margin row, not built
+   * - R6
+     - At the slow corner the amplifier slews vctrl from vss for 350 us to 470 us, so lock takes up to 925 us.
+     - medium
+     - vctrl is preset to a replica of the ring control device at a quarter of the floor current until the
+       logic releases preset.
+     - lock_time row at the slow corner, pending
+   * - R7
+     - The lock run stopped 20 cycles after lock, but the final-frequency window had to start 100 us after
+       lock.
+     - medium
+     - The run stops at a fixed 1.5 ms, the final frequency is the mean of the last 20 cycles, and a late lock
+       gives no value.
+     - lock bench and the tests of its measurement script
+   * - R8
+     - The supply deck ran three acquisitions and the current bench ran the logic on transistors from enable,
+       well over the CPU budget.
+     - medium
+     - The supply bench is one transient with a re-lock after each step. The current bench locks the core with
+       the logic co-simulated, then runs the logic on transistors for a short window from that state.
+     - run times in the closing note of each sign-off run
+   * - R9
+     - A supply ramp with en tied high releases registers that powered up at random, and wake rises long before
+       the hold-off ends.
+     - medium
+     - The reference gives ready once biased, and the logic is held in reset until en and ready are both high.
+     - startup bench ramp case (ready rule of its script), logic testbench
+   * - R10
+     - A pin word caught in the middle of a change selects a 21 s period instead of 164 ms.
+     - medium
+     - A word is used only after two successive period-start samples agree.
+     - logic testbench with skewed pin changes
+   * - R11
+     - The error budget lines summed to 2.63%, leaving 0.37% for the extracted row.
+     - medium
+     - Offset line 0.4 mV and parasitic line 0.8% of C, 2.3% in all.
+     - freq_extracted row, not built
+   * - R12
+     - A hold-off of 256 cycles is 0.62 ms at the fast corner, inside the 1 ms lock bound.
+     - medium
+     - The hold-off is 512 cycles, at least 3.1 ms at 165 kHz.
+     - logic testbench, lock_time row
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the pins steady before enable, the two-sample rule refuses the word at the first period start, so
+       the first pulse and period run on the reset value.
+     - medium
+     - The pins are sampled every 64 cycles during the hold-off, and the last agreeing word is loaded before
+       the logic arms.
+     - logic testbench (first pulse at period_sel 10 and width_sel 8, and two other settings)
+   * - S2
+     - With en tied high and a fast supply ramp, a ready signal taken from the mirrors could be high from the
+       start, so the logic is never reset.
+     - medium
+     - ready comes from a current comparator that is low until the reference is biased. The startup bench gives
+       no value unless ready stays low until vdd is at 95% and for 1 us after, then rises once.
+     - startup bench ramp case, pending
+   * - S3
+     - The lock and supply benches wired the logic in their own decks, so a swap of wake and preset in the
+       delivered top netlist would pass every row.
+     - medium
+     - The lock and supply benches run wake_timer itself with only wake_logic replaced by a co-simulated model
+       of the same ports. The lock bench prints the preset release time and the highest wake level before the
+       hold-off ends.
+     - lock bench (preset_release and wake_idle rows)
