@@ -57,7 +57,10 @@ cwake wake 0 50f
 proc run_ngspice {deck log} {
     global run
     puts "current: running $deck"
-    if {[catch {exec ngspice -b $run/$deck > $run/$log 2>@1} message]} {
+    cd $run
+    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $root
+    if {$failed} {
         puts stderr "current: ngspice failed on $deck, see $log"
         exit 1
     }

@@ -1,10 +1,10 @@
 Wake-up timer phase generator current
 
 .include circuits/timer_core.spice
-.include build/logic/wake_logic_cosim.spice
 
 * The phase generator has a supply of its own so that its current is read alone. The ring, reference and
-* converter are its real neighbours, and the clock drives the clock inputs of the wake logic.
+* converter are its real neighbours. The clock drives the cells that sit on clk in the synthesised wake logic,
+* three sg13g2_dfrbpq_1 and two sg13g2_lgcp_1, with their data inputs held.
 vsup vdd 0 {vdd}
 vph vdd_ph 0 {vdd}
 ven en_src 0 pwl(0 0 5u 0 5.005u {vdd})
@@ -13,7 +13,11 @@ xref vdd 0 en vref s itail ifloor iphase ready reference
 xconv vdd 0 en s p1 p2 vsample converter
 xring vdd 0 en vctrl ifloor ck ring
 xph vdd_ph 0 en iphase ck p1 p2 clk phases
-xlogic vdd 0 clk en ready 0 0 0 0 0 0 0 0 wake preset wake_logic
+xload0 q0 clk 0 vdd vdd 0 sg13g2_dfrbpq_1
+xload1 q1 clk 0 vdd vdd 0 sg13g2_dfrbpq_1
+xload2 q2 clk 0 vdd vdd 0 sg13g2_dfrbpq_1
+xload3 g3 clk 0 vdd 0 sg13g2_lgcp_1
+xload4 g4 clk 0 vdd 0 sg13g2_lgcp_1
 cw_clk clk 0 10f
 
 * ring held near lock by a fixed control voltage

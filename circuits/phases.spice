@@ -19,20 +19,22 @@ xi0n a ck b0 vss sg13_lv_nmos w=0.3u l=0.13u
 xi0b b0 vbn vss vss sg13_lv_nmos w=1u l=2u
 xi0e a enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* regenerative stage
-* xfbn and xfbp couple c back onto a, so the inverter pair snaps once its loop gain passes one and the crowbar
-* current of xr2 lasts a few nanoseconds only. xr1 is starved at ten units, which bounds its own crowbar
-* current while a ramps and still slews b fast enough for xr2.
-* One of the pair is inverted on either edge, which gives about 2 fF, near the capacitance of node a, so the kick
-* lands a at a rail. A MIM here made trapezoidal integration ring on node a through its 55 mOhm series resistor.
+* sharpening stage with a starved keeper
+* xr1 is starved at ten units, so b slews ten times faster than a. The keeper on a is starved at a third of a
+* unit and flips with b, which gives the input hysteresis so that the slow ramp on a crosses the threshold once.
+* A capacitive kick from c onto a snapped faster but stopped the transient solver at the snap.
 xr1t tr1 iphase vdd vdd sg13_lv_pmos w=20u l=2u
 xr1p b a tr1 vdd sg13_lv_pmos w=0.3u l=0.13u
 xr1n b a br1 vss sg13_lv_nmos w=0.3u l=0.13u
 xr1b br1 vbn vss vss sg13_lv_nmos w=10u l=2u
-xr2p c b vdd vdd sg13_lv_pmos w=0.15u l=0.5u
-xr2n c b vss vss sg13_lv_nmos w=0.15u l=0.5u
-xfbn c a c vss sg13_lv_nmos w=0.5u l=0.5u
-xfbp c a c vdd sg13_lv_pmos w=0.5u l=0.5u
+xkt tk iphase vdd vdd sg13_lv_pmos w=0.6u l=2u
+xkp a b tk vdd sg13_lv_pmos w=0.15u l=0.13u
+xkn a b bk vss sg13_lv_nmos w=0.15u l=0.13u
+xkb bk vbn vss vss sg13_lv_nmos w=0.3u l=2u
+
+* second stage, long devices to limit its crowbar current on the b ramp
+xr2p c b vdd vdd sg13_lv_pmos w=0.15u l=2u
+xr2n c b vss vss sg13_lv_nmos w=0.15u l=2u
 
 * clock driver into the standard cells
 xd1p cb c vdd vdd sg13_lv_pmos w=0.3u l=0.13u

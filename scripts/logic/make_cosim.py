@@ -22,6 +22,19 @@ def clock_loads(path, clock):
     return loads
 
 
+def clock_pin_capacitance(path, cell):
+    text = open(path).read()
+    start = text.find(f'cell ({cell})')
+    if start < 0:
+        sys.exit(f'error: cell {cell} is not in {path}')
+    block = text[start:text.find('\n  cell (', start + 1)]
+    for pin in ('CLK', 'CLK_N'):
+        match = re.search(r'pin \(' + pin + r'\) \{.*?\n\s*capacitance : ([0-9.eE+-]+);', block, re.S)
+        if match:
+            return float(match.group(1)) * 1e-12
+    sys.exit(f'error: no clock pin capacitance for {cell} in {path}')
+
+
 def subckt_ports(path):
     ports = {}
     for line in open(path).read().replace('\n+', ' ').splitlines():
@@ -37,6 +50,7 @@ def main():
     parser.add_argument('cells', help='SPICE netlist of the standard cells')
     parser.add_argument('vvp', help='compiled Icarus model, absolute path')
     parser.add_argument('output')
+    parser.add_argument('--liberty', help='load clk with the Liberty pin capacitance instead of the cells')
     options = parser.parse_args()
 
     loads = clock_loads(options.netlist, 'clk')
@@ -61,7 +75,13 @@ def main():
              '',
              '* Drive the outputs through the cell output resistance']
     lines += [f'r_{name} a_{name} {name} 1k' for name in OUTPUTS]
-    lines += ['', f'* Load clk with the {len(loads)} clock inputs of the netlist, data held']
+    if options.liberty:
+        farads = sum(clock_pin_capacitance(options.liberty, kind) for kind in loads)
+        lines += ['', f'* Load clk with the Liberty capacitance of the {len(loads)} clock inputs of the netlist',
+                  f'cclk clk vss {farads:.4g}']
+        loads = []
+    else:
+        lines += ['', f'* Load clk with the {len(loads)} clock inputs of the netlist, data held']
     for index, kind in enumerate(loads):
         if kind not in library:
             sys.exit(f'error: cell {kind} has no subcircuit in {options.cells}')
@@ -80,8 +100,11 @@ def main():
         lines.append(f'xload{index} ' + ' '.join(nets) + f' {kind}')
     lines += ['.ends wake_logic', '']
     open(options.output, 'w').write('\n'.join(lines))
-    print(f'wrote {options.output} with {len(loads)} clock loads: ' + ', '.join(
-        f'{loads.count(kind)} {kind}' for kind in sorted(set(loads))))
+    if options.liberty:
+        print(f'wrote {options.output} with {farads * 1e15:.2f} fF on clk')
+    else:
+        print(f'wrote {options.output} with {len(loads)} clock loads: ' + ', '.join(
+            f'{loads.count(kind)} {kind}' for kind in sorted(set(loads))))
 
 
 if __name__ == '__main__':

@@ -1,0 +1,16 @@
+# Transient solver stopping with 'timestep too small'
+
+The lock bench stopped again and again with 'Timestep too small', at times between 10 us and 800 us,
+under both trapezoidal and Gear integration. Each of the causes below was found by cutting the circuit
+down until the stop disappeared.
+
+| Case | Cause | Fix |
+|---|---|---|
+| phases alone | A cap_cmim as the feedback capacitor of the regenerative stage. Its 55 mOhm series resistor made trapezoidal integration ring on node a | no MIM on that node |
+| phases alone | Nanosecond edges of b and c into the starved NOR latch, whose stacked internal nodes are at high impedance | the latch takes a and its starved inverse, both ramps |
+| lock with logic | The preset output of the co-simulated logic switches in 0.5 ns and coupled through the steering devices into the tail and replica nodes | two long-channel inverters stretch preset inside the amplifier |
+| lock with logic | The capacitive kick of the regenerative stage. The stop came at the snap of node a, with the internal gate nodes of the devices changing fastest | the kick was replaced by a starved keeper that gives the input hysteresis |
+
+Gear integration, smaller maximum steps and a tighter charge tolerance moved the stop but did not remove
+it, except a charge tolerance of 1e-16 C, which ran five times slower than the CPU budget of the bench
+allows.
