@@ -29,7 +29,7 @@ foreach model {psp103 psp103_nqs r3_cmc mosvar} {
 close $init
 
 # Write the shared part of both decks
-proc bench_top {title logic} {
+proc bench_top {title logic enable} {
     global header netlist root
     return "$title
 .include $header
@@ -39,7 +39,7 @@ proc bench_top {title logic} {
 .include $logic
 
 vsup vdd 0 {vdd}
-ven en_src 0 pwl(0 0 5u 0 5.005u {vdd})
+ven en_src 0 $enable
 ren en_src en 1k
 rps3 ps3 0 10k
 rps2 ps2 0 10k
@@ -55,7 +55,7 @@ cwake wake 0 50f
 }
 
 proc run_ngspice {deck log} {
-    global run
+    global run root
     puts "current: running $deck"
     cd $run
     set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
@@ -74,7 +74,8 @@ proc run_ngspice {deck log} {
 
 # Lock the core with the logic co-simulated
 set deck [open $run/lock_core.sp w]
-puts $deck [bench_top "Wake-up timer lock before the current window" $root/build/logic/wake_logic_cosim.spice]
+puts $deck [bench_top "Wake-up timer lock before the current window" $root/build/logic/wake_logic_cosim.spice \
+    "pwl(0 0 5u 0 5.005u {vdd})"]
 puts $deck ".control
 tran 50n 1.2m
 wrnodev core_state.ic
@@ -98,9 +99,31 @@ if {[llength $state] < 50} {
 }
 puts "current: [llength $state] core nodes carried over"
 
+# Set the registers that the locked state fixes
+# The co-simulated logic leaves no transistor state, and from a free operating point the reset synchroniser
+# can come up cleared and raise preset, which pulls the loop off lock. Once locked, both synchroniser stages
+# hold one, and the logic is neither armed nor pulsing during the 1.2 ms lock run.
+proc register_state {netlist q level} {
+    global vdd
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^(x\\S+) $q \\S+ .* sg13g2_dfrbpq_1\$" $text -> instance]} {
+        puts stderr "current: no sg13g2_dfrbpq_1 drives $q in $netlist"
+        exit 1
+    }
+    set high [expr {$level ? $vdd : 0}]
+    set low [expr {$level ? 0 : $vdd}]
+    set prefix xdut.xlogic.$instance
+    return [list ".ic v($prefix.net5) = $high" ".ic v($prefix.net2) = $low" ".ic v($prefix.net1) = $low"]
+}
+foreach {q level} {n_sync_0 1 n_rst_n 1 n_armed 0 wake 0} {
+    lappend state {*}[register_state build/logic/wake_logic.spice $q $level]
+}
+
 # Run the whole circuit on transistors from that state
 set deck [open $run/current.sp w]
-puts $deck [bench_top "Wake-up timer supply current with the logic on transistors" $cells]
+puts $deck [bench_top "Wake-up timer supply current with the logic on transistors" $cells "{vdd}"]
 puts $deck ".include $root/build/logic/wake_logic.spice"
 puts $deck [join $state \n]
 puts $deck ".control

@@ -2,7 +2,7 @@
 
 .subckt amplifier vdd vss en preset itail vref vsample vctrl
 
-* control inverters
+* enable inverter, minimum devices for a static logic level
 xeni enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 xenp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
@@ -23,7 +23,7 @@ xin2 vctrl vref itail vdd sg13_lv_pmos w=8u l=4u
 xld1 da da vss vss sg13_lv_nmos w=1u l=40u
 xld2 vctrl da vss vss sg13_lv_nmos w=1u l=40u
 
-* loop capacitor C_L
+* loop capacitor C_L of 7.8 pF, so itail slews vctrl by about 0.8 V/ms and the loop crosses over well below f/30
 xcl vctrl vss cap_cmim w=72u l=72u
 
 * preset

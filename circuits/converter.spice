@@ -2,7 +2,7 @@
 
 .subckt converter vdd vss en s p1 p2 vsample
 
-* enable inverter
+* enable inverter, minimum devices for a static logic level
 xeni enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 xenp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 

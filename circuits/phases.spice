@@ -2,7 +2,7 @@
 
 .subckt phases vdd vss en iphase ck p1 p2 clk
 
-* enable inverter
+* enable inverter, minimum devices for a static logic level
 xeni enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 xenp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
@@ -37,6 +37,7 @@ xr2p c b vdd vdd sg13_lv_pmos w=0.15u l=2u
 xr2n c b vss vss sg13_lv_nmos w=0.15u l=2u
 
 * clock driver into the standard cells
+* Minimum devices give edges near 0.5 ns into the 18 fF of clock pins, inside the 2.5 ns table range.
 xd1p cb c vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xd1n cb c vss vss sg13_lv_nmos w=0.15u l=0.13u
 xd2p clk cb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -48,7 +49,7 @@ xi1p ab a t1 vdd sg13_lv_pmos w=0.3u l=0.13u
 xi1n ab a b1 vss sg13_lv_nmos w=0.3u l=0.13u
 xi1b b1 vbn vss vss sg13_lv_nmos w=1u l=2u
 
-* NOR latch, starved
+* NOR latch, starved with unit devices like every gate on a ramp
 * n1 = NOR(ab, p2), n2 = NOR(a, p1)
 xn1t tn1 iphase vdd vdd sg13_lv_pmos w=2u l=2u
 xn1pa mn1 ab tn1 vdd sg13_lv_pmos w=0.3u l=0.13u

@@ -2,7 +2,7 @@
 
 .subckt reference vdd vss en vref iconv itail ifloor iphase ready
 
-* enable inverter
+* enable inverter, minimum devices for a static logic level
 xeni enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 xenp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
@@ -37,6 +37,8 @@ xm6 d6 vpg vdd vdd sg13_lv_pmos w=2u l=8u
 xm6b itail vc d6 vdd sg13_lv_pmos w=4u l=1u
 
 * floor and phase sinks from vn
+* A thirteenth of a unit sets the ring floor near a third of the locked frequency, and a quarter of a unit starves
+* the phase generator.
 xm7 ifloor vn vss vss sg13_lv_nmos w=0.3u l=4u
 xm8 iphase vn vss vss sg13_lv_nmos w=1u l=4u
 

@@ -2,17 +2,19 @@
 
 .subckt ring vdd vss en vctrl ifloor ck
 
-* PMOS bias diode
+* PMOS bias diode, the 2/2 unit of every PMOS starving device
 * The reference sinks the floor current from this node and xctl adds the loop's share, so the ring runs at its
 * floor frequency as soon as the reference is up.
 xbp ifloor ifloor vdd vdd sg13_lv_pmos w=2u l=2u
 xctl ifloor vctrl vss vss sg13_lv_nmos w=1u l=0.13u
 
-* NMOS bias diode fed by a PMOS copy
+* NMOS bias diode fed by a PMOS copy, the 1/2 unit of every NMOS starving device
 xbp2 vbn ifloor vdd vdd sg13_lv_pmos w=2u l=2u
 xbn vbn vbn vss vss sg13_lv_nmos w=1u l=2u
 
 * stage 1, NAND with en
+* Each stage pairs unit starving devices with minimum inverter devices, so the node capacitance and with it the
+* current per hertz stay small.
 * The ring stops with n1 high while en is low.
 xs1p1 t1 ifloor vdd vdd sg13_lv_pmos w=2u l=2u
 xs1pa n1 ck t1 vdd sg13_lv_pmos w=0.3u l=0.13u

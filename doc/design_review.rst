@@ -24,14 +24,14 @@ First review
      - high
      - Only a 3-bit counter and two clock gates see clk. Higher stages and the pin registers run on
        sg13g2_lgcp_1 gated clocks. The logic line of the budget is computed from Liberty energies.
-     - supply_current row (current bench), pending
+     - supply_current row (current bench)
    * - R2
      - A starved ring node ramps over about 460 ns, and an ordinary inverter on it draws about 1.9 pJ of
        crowbar energy per edge, over 300 nA at 100 kHz.
      - high
      - Every gate on a ring node or starved ramp is starved from iphase. One regenerative stage with capacitive
        feedback makes the fast clock edge.
-     - phases_current row (phases_current bench)
+     - phases_current row (phases_current bench), missed at 35 nA and pending
    * - R3
      - The stock flow fills with decap cells, which leak about 50 pA/um2 and break rule M1.b.
      - high
@@ -43,7 +43,7 @@ First review
      - high
      - A second diode in the R branch biases cascodes on every copy, so each copy drain sits at the R-branch
        drain voltage.
-     - mirror_ratio and mirror_cascode rows (mirror bench at 1.08 V, 1.2 V and 1.32 V, every corner)
+     - mirror_ratio and mirror_cascode rows (mirror bench at 1.08 V, 1.2 V and 1.32 V, every corner), met
    * - R5
      - Node s and the ping-pong hold are two discrete poles per cycle. With large hold capacitors the phase
        margin falls to about 44 degrees, which a single-delay model would miss.
@@ -55,7 +55,7 @@ First review
      - medium
      - vctrl is preset to a replica of the ring control device at a quarter of the floor current until the
        logic releases preset.
-     - lock_time row at the slow corner, pending
+     - lock_time row at the slow corner, pending (no value at slow yet)
    * - R7
      - The lock run stopped 20 cycles after lock, but the final-frequency window had to start 100 us after
        lock.
@@ -69,18 +69,18 @@ First review
      - medium
      - The supply bench is one transient with a re-lock after each step. The current bench locks the core with
        the logic co-simulated, then runs the logic on transistors for a short window from that state.
-     - run times in the closing note of each sign-off run
+     - run times of the sign-off run (lock bench about 3.5 minutes at one corner)
    * - R9
      - A supply ramp with en tied high releases registers that powered up at random, and wake rises long before
        the hold-off ends.
      - medium
      - The reference gives ready once biased, and the logic is held in reset until en and ready are both high.
-     - startup bench ramp case (ready rule of its script), logic testbench
+     - startup bench ramp case (ready rule of its script), met at every corner; RTL testbench in tests/logic
    * - R10
      - A pin word caught in the middle of a change selects a 21 s period instead of 164 ms.
      - medium
      - A word is used only after two successive period-start samples agree.
-     - logic testbench with skewed pin changes
+     - RTL testbench in tests/logic with skewed pin changes; logic_bench row not built
    * - R11
      - The error budget lines summed to 2.63%, leaving 0.37% for the extracted row.
      - medium
@@ -90,7 +90,7 @@ First review
      - A hold-off of 256 cycles is 0.62 ms at the fast corner, inside the 1 ms lock bound.
      - medium
      - The hold-off is 512 cycles, at least 3.1 ms at 165 kHz.
-     - logic testbench, lock_time row
+     - RTL testbench in tests/logic; lock_time row
 
 Second review
 -------------
@@ -110,14 +110,15 @@ Second review
      - medium
      - The pins are sampled every 64 cycles during the hold-off, and the last agreeing word is loaded before
        the logic arms.
-     - logic testbench (first pulse at period_sel 10 and width_sel 8, and two other settings)
+     - RTL testbench in tests/logic (first pulse at period_sel 10 and width_sel 8, and two other settings)
    * - S2
      - With en tied high and a fast supply ramp, a ready signal taken from the mirrors could be high from the
        start, so the logic is never reset.
      - medium
-     - ready comes from a current comparator that is low until the reference is biased. The startup bench gives
-       no value unless ready stays low until vdd is at 95% and for 1 us after, then rises once.
-     - startup bench ramp case, pending
+     - ready needs the NMOS side of the reference to conduct and is delayed by about 15 us. The startup bench
+       gives no value unless ready, from the instant vdd passes half of its final value, stays low until vdd is
+       at 95% and for 1 us after, then rises once.
+     - startup bench ramp case, met at every corner
    * - S3
      - The lock and supply benches wired the logic in their own decks, so a swap of wake and preset in the
        delivered top netlist would pass every row.
@@ -125,4 +126,4 @@ Second review
      - The lock and supply benches run wake_timer itself with only wake_logic replaced by a co-simulated model
        of the same ports. The lock bench prints the preset release time and the highest wake level before the
        hold-off ends.
-     - lock bench (preset_release and wake_idle rows)
+     - lock bench (preset_release and wake_idle rows), met at typical, pending at slow and fast
