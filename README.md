@@ -50,23 +50,28 @@ only after two successive samples agree.
 
 ## Results
 
-The figures below come from `signoff sim signoff/timer.toml BENCH --corner typ` runs of this revision, on
-the schematics with estimated wire loads (no block is drawn yet). A whole `signoff run` is made by the
-test command and its table lands in build/signoff/timer/.
+The figures below are from the `signoff run signoff/timer.toml` that `make check` made in a clean clone of
+this revision (build/signoff/timer/spec/table.md). All of them are on the schematics with estimated wire
+loads, because no block is drawn yet.
 
-| Row | Figure at typical | Limit | State |
+| Row | Figure | Limit | State |
 |---|---|---|---|
-| freq_typ, locked frequency error | +0.56% (100.58 kHz) | ±3% | met |
-| lock_time | 349 us | 1000 us | met at typical, no value at slow and fast |
-| gap | 355 ns | 20 ns min | met at typical, no value at slow and fast |
+| freq_typ, locked frequency error at typical | +0.56% (100.58 kHz against 1/(RC) of 100.02 kHz) | ±3% | met |
+| freq_corners | no value at slow and fast | ±3% | pending |
+| lock_time | 349 us at typical, no value at slow and fast | 1000 us | pending |
+| gap | 355 ns at typical, no value at slow and fast | 20 ns min | pending |
 | supply_shift | -0.11% | ±1% | met |
-| mismatch, 3 sigma of 50 samples | -6.98% to +5.87% | ±8% | met |
-| startup_time | 6.9 us (slow 11.9 us, fast 3.5 us) | 100 us | met |
-| startup_off | 0.004 nA (fast 0.30 nA) | 1 nA | met |
-| mirror_ratio, every corner and supply | -0.05% to +0.23% | ±0.5% | met |
-| supply_current | see signoff/pending | 250 nA | pending |
+| mismatch, 3 sigma of 50 samples | -6.99% to +5.87% | ±8% | met |
+| startup_time | 3.5 us to 11.9 us | 100 us | met |
+| startup_off | 0.30 nA at most (fast) | 1 nA | met |
+| supply_current | no value | 250 nA (stretch 120 nA) | pending |
+| mirror_ratio, every corner at 1.08 V, 1.2 V and 1.32 V | -0.05% to +0.23% | ±0.5% | met |
+| mirror_cascode | -0.63 mV at most | ±50 mV | met |
+| phases_current | 35.4 nA at typical in a `signoff sim` run, no value at slow and fast | 25 nA | pending |
+| preset_release, wake_idle | 74 us and 0 V at typical, no value at slow and fast | 1 us to 300 us, 0.12 V | pending |
 
-Rows that are not met, and parts not built yet, are listed with their reasons in signoff/pending.
+The rows of the loop model, the logic testbench, the flow and the extracted layout have no bench yet. Every
+open row and every part not built yet is listed with its reason in signoff/pending.
 
 ## Tools
 
