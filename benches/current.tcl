@@ -1,8 +1,4 @@
 # Supply current of the locked wake-up timer
-#
-# The analog core is locked first with the wake logic co-simulated, because the logic as transistors makes
-# every time step about ten times dearer. The node voltages of the core at the end of that run then start
-# a short run of the whole circuit with the logic on transistors, whose current is read over 10 cycles.
 
 set root [pwd]
 set run $env(SIGNOFF_DIR)
@@ -73,6 +69,8 @@ proc run_ngspice {deck log} {
 }
 
 # Lock the core with the logic co-simulated
+# The logic as transistors makes every time step about ten times dearer, so only the short window after lock
+# runs it that way, started from the core node voltages at the end of this run.
 set deck [open $run/lock_core.sp w]
 puts $deck [bench_top "Wake-up timer lock before the current window" $root/build/logic/wake_logic_cosim.spice \
     "pwl(0 0 5u 0 5.005u {vdd})"]

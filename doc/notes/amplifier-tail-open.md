@@ -8,3 +8,5 @@ reference feeds is `itail`. The tail current had nowhere to go, so the amplifier
 
 Fix: the pair sources, the preset steering device and the port now share the net `itail`. The next run
 locked near 100 kHz.
+
+The figures in this note come from ngspice runs of the schematic made while designing, not from the sign-off run.

@@ -12,3 +12,5 @@ lift the floor above half of the locked frequency.
 Fix: the control device and its preset replica are minimum-length devices, whose halo implant gives a
 higher threshold (1.3 pA at zero gate voltage for 0.15 um by 0.13 um at 27 C). vctrl now settles near
 0.17 V at the typical corner and the offset fell to about 0.3 mV.
+
+The figures in this note come from ngspice runs of the schematic made while designing, not from the sign-off run.

@@ -8,3 +8,5 @@ unsettled solution of the start-up node. The later points start from their neigh
 
 Fix: the sweeps in the mirror and mismatch benches start one step below the range they measure, and the
 measurements cover the measured range only.
+
+The figures in this note come from ngspice runs of the schematic made while designing, not from the sign-off run.

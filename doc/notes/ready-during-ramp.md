@@ -11,3 +11,5 @@ Fix: the detector now needs the NMOS side to conduct, with a quarter-unit NMOS s
 PMOS source, and ready is delayed by about 15 us through a starved charge of 37 fF. Below half of the final
 supply no cell of the wake logic can hold a level, so the start-up script applies its ready rule from the
 instant vdd passes half of its final value.
+
+The figures in this note come from ngspice runs of the schematic made while designing, not from the sign-off run.

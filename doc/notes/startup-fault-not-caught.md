@@ -12,3 +12,5 @@ detector gate on vdd, stopped the solver at every corner.
 Fix: the planted circuit fault is the gate of the iconv cascode on vss, which the mirror bench catches at
 five of its nine corner and supply points through a measured ratio error of up to 1.1%. A start-up fault
 waits for a startup bench that runs long enough without the solver stopping.
+
+The figures in this note come from ngspice runs of the schematic made while designing, not from the sign-off run.

@@ -10,3 +10,5 @@ because long sg13_lv_nmos devices leak more than minimum-length ones.
 Fix: the injector is a PMOS that feeds vn, where its leakage only shifts the magnitude of the reference
 current and not the ratio. The pull-up that cuts vpg while en is low was lengthened for the same reason.
 The ratio now stays within 0.2% at every corner.
+
+The figures in this note come from ngspice runs of the schematic made while designing, not from the sign-off run.

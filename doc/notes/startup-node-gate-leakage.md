@@ -8,3 +8,5 @@ tunnelling current at 70 C was comparable to the detector current that lifts k.
 
 Fix: that capacitor is a small cap_cmim, which has no such leakage. The residual current is now below
 0.4 nA at every corner.
+
+The figures in this note come from ngspice runs of the schematic made while designing, not from the sign-off run.

@@ -14,3 +14,5 @@ down until the stop disappeared.
 Gear integration, smaller maximum steps and a tighter charge tolerance moved the stop but did not remove
 it, except a charge tolerance of 1e-16 C, which ran five times slower than the CPU budget of the bench
 allows.
+
+The figures in this note come from ngspice runs of the schematic made while designing, not from the sign-off run.
