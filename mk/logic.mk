@@ -25,22 +25,17 @@ $(LOGIC_BUILD)/wake_logic.v $(LOGIC_BUILD)/wake_logic.json &: rtl/wake_logic.sv 
 $(LOGIC_BUILD)/wake_logic.spice: $(LOGIC_BUILD)/wake_logic.json scripts/logic/netlist_to_spice.py
 	python3 scripts/logic/netlist_to_spice.py $< $(LOGIC_CELL_SPICE) $@ --ports "$(LOGIC_PORTS)"
 
-cosim: $(LOGIC_BUILD)/wake_logic_cosim.spice $(LOGIC_BUILD)/wake_logic_cosim_cells.spice
+cosim: $(LOGIC_BUILD)/wake_logic_cosim.spice
 
 $(LOGIC_BUILD)/wake_logic_cosim.vvp: scripts/logic/wake_logic_cosim.sv rtl/wake_logic.sv
 	@mkdir -p $(LOGIC_BUILD)
 	@$(call LOGIC_IVERILOG,-o $@ -s wake_logic_cosim $^ $(LOGIC_CELL_VERILOG))
 
-# The lock and supply benches load clk with the Liberty pin capacitance, because the kit cells on clk made
-# their long transients stop on 'timestep too small'. The phase-current bench keeps the cells.
+# The co-simulated logic loads clk with the Liberty pin capacitance of its clock inputs, because the kit cells
+# on clk made the long transients stop on 'timestep too small'. The phase-current bench instantiates the cells.
 $(LOGIC_BUILD)/wake_logic_cosim.spice: $(LOGIC_BUILD)/wake_logic.v $(LOGIC_BUILD)/wake_logic_cosim.vvp \
 		scripts/logic/make_cosim.py
-	python3 scripts/logic/make_cosim.py $< $(LOGIC_CELL_SPICE) $(abspath $(LOGIC_BUILD)/wake_logic_cosim.vvp) $@ \
-		--liberty $(LOGIC_LIBERTY)
-
-$(LOGIC_BUILD)/wake_logic_cosim_cells.spice: $(LOGIC_BUILD)/wake_logic.v $(LOGIC_BUILD)/wake_logic_cosim.vvp \
-		scripts/logic/make_cosim.py
-	python3 scripts/logic/make_cosim.py $< $(LOGIC_CELL_SPICE) $(abspath $(LOGIC_BUILD)/wake_logic_cosim.vvp) $@
+	python3 scripts/logic/make_cosim.py $< $(abspath $(LOGIC_BUILD)/wake_logic_cosim.vvp) $@ $(LOGIC_LIBERTY)
 
 $(LOGIC_BUILD)/wake_logic_tb.vvp: tests/logic/wake_logic_tb.sv rtl/wake_logic.sv
 	@mkdir -p $(LOGIC_BUILD)

@@ -8,8 +8,6 @@ import sys
 INPUTS = ['clk', 'en', 'ready', 'period_sel3', 'period_sel2', 'period_sel1', 'period_sel0',
           'width_sel3', 'width_sel2', 'width_sel1', 'width_sel0']
 OUTPUTS = ['wake', 'preset']
-HELD_PINS = {'D': 'vss', 'RESET_B': 'vdd', 'GATE': 'vss', 'SET_B': 'vdd', 'SCE': 'vss',
-             'SCD': 'vss', 'SCI': 'vss'}
 
 
 def clock_loads(path, clock):
@@ -35,28 +33,17 @@ def clock_pin_capacitance(path, cell):
     sys.exit(f'error: no clock pin capacitance for {cell} in {path}')
 
 
-def subckt_ports(path):
-    ports = {}
-    for line in open(path).read().replace('\n+', ' ').splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == '.subckt':
-            ports[fields[1]] = fields[2:]
-    return ports
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument('netlist', help='gate-level Verilog of the wake logic')
-    parser.add_argument('cells', help='SPICE netlist of the standard cells')
     parser.add_argument('vvp', help='compiled Icarus model, absolute path')
     parser.add_argument('output')
-    parser.add_argument('--liberty', help='load clk with the Liberty pin capacitance instead of the cells')
+    parser.add_argument('liberty', help='Liberty file of the standard cells')
     options = parser.parse_args()
 
     loads = clock_loads(options.netlist, 'clk')
     if not loads:
         sys.exit(f'error: no cell on clk in {options.netlist}')
-    library = subckt_ports(options.cells)
 
     lines = ['* wake_logic as an Icarus model behind XSPICE bridges',
              '.subckt wake_logic vdd vss ' + ' '.join(INPUTS + OUTPUTS),
@@ -75,36 +62,12 @@ def main():
              '',
              '* Drive the outputs through the cell output resistance']
     lines += [f'r_{name} a_{name} {name} 1k' for name in OUTPUTS]
-    if options.liberty:
-        farads = sum(clock_pin_capacitance(options.liberty, kind) for kind in loads)
-        lines += ['', f'* Load clk with the Liberty capacitance of the {len(loads)} clock inputs of the netlist',
-                  f'cclk clk vss {farads:.4g}']
-        loads = []
-    else:
-        lines += ['', f'* Load clk with the {len(loads)} clock inputs of the netlist, data held']
-    for index, kind in enumerate(loads):
-        if kind not in library:
-            sys.exit(f'error: cell {kind} has no subcircuit in {options.cells}')
-        nets = []
-        for pin in library[kind]:
-            if pin == 'VDD':
-                nets.append('vdd')
-            elif pin == 'VSS':
-                nets.append('vss')
-            elif pin in ('CLK', 'CLK_N'):
-                nets.append('clk')
-            elif pin in HELD_PINS:
-                nets.append(HELD_PINS[pin])
-            else:
-                nets.append(f'load{index}_{pin.lower()}')
-        lines.append(f'xload{index} ' + ' '.join(nets) + f' {kind}')
+    farads = sum(clock_pin_capacitance(options.liberty, kind) for kind in loads)
+    lines += ['', f'* Load clk with the Liberty capacitance of the {len(loads)} clock inputs of the netlist',
+              f'cclk clk vss {farads:.4g}']
     lines += ['.ends wake_logic', '']
     open(options.output, 'w').write('\n'.join(lines))
-    if options.liberty:
-        print(f'wrote {options.output} with {farads * 1e15:.2f} fF on clk')
-    else:
-        print(f'wrote {options.output} with {len(loads)} clock loads: ' + ', '.join(
-            f'{loads.count(kind)} {kind}' for kind in sorted(set(loads))))
+    print(f'wrote {options.output} with {farads * 1e15:.2f} fF on clk from {len(loads)} clock inputs')
 
 
 if __name__ == '__main__':
