@@ -9,8 +9,9 @@ the slow corner, and a missing value is not a failure of the row. A 400 us recor
 made the fast corner of the unpatched circuit stop on 'timestep too small'. A second attempt, the start-up
 detector gate on vdd, stopped the solver at every corner.
 
-Fix: the planted circuit fault is the gate of the iconv cascode on vss, which the mirror bench catches at
-five of its nine corner and supply points through a measured ratio error of up to 1.1%. A start-up fault
-waits for a startup bench that runs long enough without the solver stopping.
+Fix: none yet. The fault stays planted as a listed miss in the pending list. A second planted fault, the gate
+of the iconv cascode on vss, is caught by the mirror bench at five of its nine corner and supply points
+through a measured ratio error of up to 1.1%. The start-up fault waits for a startup bench that runs long
+enough without the solver stopping.
 
 The figures in this note come from ngspice runs of the schematic made while designing, not from the sign-off run.
