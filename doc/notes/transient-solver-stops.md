@@ -13,6 +13,11 @@ down until the stop disappeared.
 
 Gear integration, smaller maximum steps and a tighter charge tolerance moved the stop but did not remove
 it, except a charge tolerance of 1e-16 C, which ran five times slower than the CPU budget of the bench
-allows.
+allows. A relative tolerance of 1e-3 with a voltage tolerance of 10 uV let the typical corner run to its end.
+
+The slow and fast corners of the lock bench still stop. At slow the Icarus co-simulation shim reports a time
+reversal after the solver backs up over a logic event near 104 us, and at fast the solver stops during the
+start-up kick near 8 us. Gear integration, a relative tolerance of 2e-3 and a 20 ns step ceiling were each
+tried at both corners and stopped as well, between 10 us and 960 us. This stays open.
 
 The figures in this note come from ngspice runs of the schematic made while designing, not from the sign-off run.
