@@ -33,8 +33,9 @@ xcc cc 0 timing_capacitor
 
 .control
 set num_threads=1
+* A 20 ns step ceiling let the fast corner run to its stop, where 50 ns stopped on 'timestep too small'.
 save v(vdd) v(en) v(xdut.clk) v(xdut.p1) v(xdut.p2) v(xdut.vref) v(wake) v(xdut.preset) i(vrc) i(vcc)
-tran 50n 1.5m
+tran 20n 1.5m
 
 * resistor at each level, then at the vref of the run
 meas tran i040 avg i(vrc) from=20u to=40u
