@@ -126,4 +126,4 @@ Second review
      - The lock and supply benches run wake_timer itself with only wake_logic replaced by a co-simulated model
        of the same ports. The lock bench prints the preset release time and the highest wake level before the
        hold-off ends.
-     - lock bench (preset_release and wake_idle rows), met at typical, pending at slow and fast
+     - lock bench (preset_release and wake_idle rows), within their bounds at typical and fast, no value at slow

@@ -56,10 +56,10 @@ loads, because no block is drawn yet.
 
 | Row | Figure | Limit | State |
 |---|---|---|---|
-| freq_typ, locked frequency error at typical | +0.56% (100.58 kHz against 1/(RC) of 100.02 kHz) | ±3% | met |
-| freq_corners | no value at slow and fast | ±3% | pending |
-| lock_time | 349 us at typical, no value at slow and fast | 1000 us | pending |
-| gap | 355 ns at typical, no value at slow and fast | 20 ns min | pending |
+| freq_typ, locked frequency error at typical | +0.55% (100.57 kHz against 1/(RC) of 100.02 kHz) | ±3% | met |
+| freq_corners | +10.44% at fast (180.7 kHz against 163.6 kHz), no value at slow | ±3% | pending |
+| lock_time | 349 us at typical, 143 us at fast, no value at slow | 1000 us | pending |
+| gap | 357 ns at typical, 323 ns at fast, no value at slow | 20 ns min | pending |
 | supply_shift | -0.11% | ±1% | met |
 | mismatch, 3 sigma of 50 samples | -6.99% to +5.87% | ±8% | met |
 | startup_time | 3.5 us to 11.9 us | 100 us | met |
@@ -68,7 +68,7 @@ loads, because no block is drawn yet.
 | mirror_ratio, every corner at 1.08 V, 1.2 V and 1.32 V | -0.05% to +0.23% | ±0.5% | met |
 | mirror_cascode | -0.63 mV at most | ±50 mV | met |
 | phases_current | 35.4 nA at typical in a `signoff sim` run, no value at slow and fast | 25 nA | pending |
-| preset_release, wake_idle | 74 us and 0 V at typical, no value at slow and fast | 1 us to 300 us, 0.12 V | pending |
+| preset_release, wake_idle | 74 us and 0 V at typical, 18 us and 0 V at fast, no value at slow | 1 us to 300 us, 0.12 V | pending |
 
 The rows of the loop model, the logic testbench, the flow and the extracted layout have no bench yet. Every
 open row and every part not built yet is listed with its reason in signoff/pending.

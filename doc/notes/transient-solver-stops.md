@@ -15,9 +15,10 @@ Gear integration, smaller maximum steps and a tighter charge tolerance moved the
 it, except a charge tolerance of 1e-16 C, which ran five times slower than the CPU budget of the bench
 allows. A relative tolerance of 1e-3 with a voltage tolerance of 10 uV let the typical corner run to its end.
 
-The slow and fast corners of the lock bench still stop. At slow the Icarus co-simulation shim reports a time
-reversal after the solver backs up over a logic event near 104 us, and at fast the solver stops during the
-start-up kick near 8 us. Gear integration, a relative tolerance of 2e-3 and a 20 ns step ceiling were each
-tried at both corners and stopped as well, between 10 us and 960 us. This stays open.
+With a 50 ns step ceiling the slow and fast corners of the lock bench still stopped. At slow the Icarus
+co-simulation shim reported a time reversal after the solver backed up over a logic event near 104 us, and
+at fast the solver stopped during the start-up kick near 8 us. Gear integration and a relative tolerance of
+2e-3 stopped at both corners as well. A 20 ns step ceiling ran the fast corner to its end and is now the
+setting of the lock bench, but the slow corner still stops at 956 us. This stays open.
 
 The figures in this note come from ngspice runs of the schematic made while designing, not from the sign-off run.
