@@ -86,6 +86,7 @@ def main():
     # Sum leakage and find the cells on the clock
     leakage = 0.0
     registers = 0
+    latches = 0
     on_clock = {}
     for instance in module['cells'].values():
         kind = instance['type']
@@ -94,6 +95,8 @@ def main():
         leakage += cells[kind]['leakage']
         if kind.startswith('sg13g2_df') or kind.startswith('sg13g2_sdf'):
             registers += 1
+        if re.match(r'sg13g2_dl[hl]', kind):
+            latches += 1
         for pin in cells[kind]['clock']:
             if instance['connections'].get(pin) == clock_bits:
                 on_clock[kind] = on_clock.get(kind, 0) + 1
@@ -108,6 +111,7 @@ def main():
 
     print(f'cells                         {len(module["cells"])}')
     print(f'registers                     {registers}')
+    print(f'latches                       {latches}')
     print('cells on clk                  '
           + ', '.join(f'{count} {kind}' for kind, count in sorted(on_clock.items())))
     print(f'leakage                       {leakage / 1e3:.2f} nW  {leakage / options.vdd / 1e3:.2f} nA')

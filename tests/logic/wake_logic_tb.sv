@@ -125,6 +125,83 @@ module wake_logic_tb;
                                                     next_fall - next_rise));
   endtask
 
+  // Expected pulse and period of a pin word, in cycles
+  function automatic longint pulse_cycles(input logic [3:0] period_code, input logic [3:0] width_code);
+    return 1 << ((width_code > period_code + 5) ? period_code + 5 : width_code);
+  endfunction
+
+  // Change the pins with skewed bits at an offset from a period start
+  // The offset is in cycles from the clock edge that raises wake. Bits that fall change first, then the
+  // rising ones, 0.2 ns apart, so the pins pass through words that mix the old and the new. Every period
+  // after the change must run wholly on the old word or wholly on the new one, and the new word must take
+  // over within three periods and stay.
+  task automatic skewed_change(input logic [3:0] period_old, input logic [3:0] width_old,
+                               input logic [3:0] period_new, input logic [3:0] width_new,
+                               input real offset, input string name);
+    logic [7:0] word_old, word_new, word;
+    longint     rises[7];
+    longint     falls[6];
+    longint     old_period, new_period, old_pulse, new_pulse;
+    longint     edge_at, pulse, length;
+    longint     at;
+    real        wait_for;
+    bit         ok, switched;
+    int         first_new;
+    word_old = {period_old, width_old};
+    word_new = {period_new, width_new};
+    old_period = 1 << (period_old + 6);
+    new_period = 1 << (period_new + 6);
+    old_pulse = pulse_cycles(period_old, width_old);
+    new_pulse = pulse_cycles(period_new, width_new);
+    ok = 1'b1;
+    switched = 1'b0;
+    first_new = -1;
+    run_pins(period_old, width_old, name);
+    wait_wake(1'b1, old_period + 4, edge_at);
+
+    // Wait for the offset after the next period start
+    wait_for = (old_period + offset) * 2 * HalfPeriod - HalfPeriod - 1.0 - 0.5;
+    #(wait_for);
+    word = word_old;
+    for (int bit_index = 0; bit_index < 8; bit_index++)
+      if (word_old[bit_index] && !word_new[bit_index]) begin
+        word[bit_index] = 1'b0;
+        {period_sel, width_sel} = word;
+        #0.2;
+      end
+    for (int bit_index = 7; bit_index >= 0; bit_index--)
+      if (!word_old[bit_index] && word_new[bit_index]) begin
+        word[bit_index] = 1'b1;
+        {period_sel, width_sel} = word;
+        #0.2;
+      end
+
+    // Check every pulse and period that follows
+    // A positive offset falls after the rising edge, so that rise is taken from the old period.
+    for (int index = 0; index < 7; index++) begin
+      if (index == 0 && offset > 0.0) at = edge_at + old_period;
+      else wait_wake(1'b1, 2 * (old_period > new_period ? old_period : new_period), at);
+      rises[index] = at;
+      if (at < 0) ok = 1'b0;
+      if (index < 6) begin
+        wait_wake(1'b0, 2 * (old_pulse > new_pulse ? old_pulse : new_pulse), at);
+        falls[index] = at;
+        if (at < 0) ok = 1'b0;
+      end
+    end
+    for (int index = 0; index < 6 && ok; index++) begin
+      pulse = falls[index] - rises[index];
+      length = rises[index+1] - rises[index];
+      $display("  pulse %0d cycles, period %0d cycles", pulse, length);
+      if (pulse == new_pulse && length == new_period) begin
+        switched = 1'b1;
+        if (first_new < 0) first_new = index;
+      end else if (pulse != old_pulse || length != old_period || switched) ok = 1'b0;
+    end
+    check(ok && switched && first_new <= 2,
+          $sformatf("%s: skew at %.1f cycles gives whole old or new periods, then the new", name, offset));
+  endtask
+
   longint rise, fall, last_rise, gap;
   bit     ok;
 
@@ -219,6 +296,20 @@ module wake_logic_tb;
       wait_wake(1'b0, 8, fall);
     end
     check(ok && gap == (1 << 14), "skewed change gives only old or new periods, then the new");
+
+    // Change the pins with skewed bits around each step of the pin check
+    $display("skewed pin changes around the period start");
+    skewed_change(4'd7, 4'd2, 4'd8, 4'd5, -1.0, "wrap edge");
+    skewed_change(4'd7, 4'd2, 4'd8, 4'd5, 0.0, "check edge");
+    skewed_change(4'd7, 4'd2, 4'd8, 4'd5, 0.5, "half a cycle after the check");
+    skewed_change(4'd7, 4'd2, 4'd8, 4'd5, 1.0, "sample opens");
+    skewed_change(4'd7, 4'd2, 4'd8, 4'd5, 1.5, "sample closes");
+    skewed_change(4'd7, 4'd2, 4'd8, 4'd5, 3.0, "during the pulse");
+    skewed_change(4'd8, 4'd5, 4'd7, 4'd2, 0.0, "shorter period");
+    skewed_change(4'd8, 4'd5, 4'd7, 4'd2, 1.5, "shorter period");
+    skewed_change(4'd1, 4'd15, 4'd2, 4'd3, 0.0, "clamped width");
+    skewed_change(4'd2, 4'd3, 4'd1, 4'd15, 1.0, "to clamped width");
+    skewed_change(4'd3, 4'd8, 4'd3, 4'd0, 2.0, "width only, during the pulse");
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1);
