@@ -1,14 +1,15 @@
 * Beta-multiplier current reference
 
-.subckt reference vdd vss en vref iconv itail ifloor iphase ready
+.subckt reference vdd vss en vref iconv itail vpg iphase ready
 
-* enable inverter, minimum devices for a static logic level
+* enable inverter
 xeni enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 xenp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * weak-inversion pair, ratio K = 8
-* long channels keep DIBL and mismatch of the pair small
-xm1 vn vn vss vss sg13_lv_nmos w=4u l=4u
+* Long channels keep DIBL and mismatch of the pair small. The K branch carries a quarter of the R-branch current
+* into a quarter-width diode, which gives the same density ratio of 8 at a quarter of the current.
+xm1 vn vn vss vss sg13_lv_nmos w=1u l=4u
 xm2a vc vn vref vss sg13_lv_nmos w=4u l=4u
 xm2b vc vn vref vss sg13_lv_nmos w=4u l=4u
 xm2c vc vn vref vss sg13_lv_nmos w=4u l=4u
@@ -21,26 +22,53 @@ xm2h vc vn vref vss sg13_lv_nmos w=4u l=4u
 * R of 5 MOhm
 xr vref vss vss timing_resistor
 
-* PMOS mirror, unit 4/8 in moderate inversion for matching
-* The R branch stacks a second diode (xm4b) whose gate vc biases every cascode, so each copy drain sits at vpg exactly as the R-branch drain does.
-xm4 vpg vpg vdd vdd sg13_lv_pmos w=4u l=8u
-xm4b vc vc vpg vdd sg13_lv_pmos w=8u l=1u
-xm3 d3 vpg vdd vdd sg13_lv_pmos w=4u l=8u
-xm3b vn vc d3 vdd sg13_lv_pmos w=8u l=1u
+* PMOS mirror
+* The R-branch diode and iconv are each four 1 um by 32 um units in moderate inversion, so their ratio needs no
+* narrow device and its mismatch stays near 0.5%. The copies that need no precision use the 0.5 um by 16 um unit
+* of the same current density, because the gate current of every device on vpg at 70 C flows through the R
+* branch and not through iconv, and the small units keep it under 0.5% of the ratio.
+* xm4e stacks a second diode on the R branch whose gate vc biases every cascode, so each copy drain sits at vpg
+* as the R-branch drain does.
+* R branch, four units
+xm4a vpg vpg vdd vdd sg13_lv_pmos w=1u l=32u
+xm4b vpg vpg vdd vdd sg13_lv_pmos w=1u l=32u
+xm4c vpg vpg vdd vdd sg13_lv_pmos w=1u l=32u
+xm4d vpg vpg vdd vdd sg13_lv_pmos w=1u l=32u
+xm4e vc vc vpg vdd sg13_lv_pmos w=8u l=1u
 
-* iconv copy, ratio one, cascoded
-xm5 d5 vpg vdd vdd sg13_lv_pmos w=4u l=8u
-xm5b iconv vc d5 vdd sg13_lv_pmos w=8u l=1u
+* K branch, one small unit
+xm3a d3 vpg vdd vdd sg13_lv_pmos w=0.5u l=16u
+xm3e vn vc d3 vdd sg13_lv_pmos w=2u l=1u
 
-* itail copy, half a unit
-xm6 d6 vpg vdd vdd sg13_lv_pmos w=2u l=8u
-xm6b itail vc d6 vdd sg13_lv_pmos w=4u l=1u
+* iconv, four units, ratio one
+xm5a d5 vpg vdd vdd sg13_lv_pmos w=1u l=32u
+xm5b d5 vpg vdd vdd sg13_lv_pmos w=1u l=32u
+xm5c d5 vpg vdd vdd sg13_lv_pmos w=1u l=32u
+xm5d d5 vpg vdd vdd sg13_lv_pmos w=1u l=32u
+xm5e iconv vc d5 vdd sg13_lv_pmos w=8u l=1u
 
-* floor and phase sinks from vn
-* A thirteenth of a unit sets the ring floor near a third of the locked frequency, and a quarter of a unit starves
-* the phase generator.
-xm7 ifloor vn vss vss sg13_lv_nmos w=0.3u l=4u
-xm8 iphase vn vss vss sg13_lv_nmos w=1u l=4u
+* gate current compensation
+* The gate current of every device on vpg, about 15 pA a unit at 70 C, flows through the R branch and not through
+* iconv, and the floor and limit units of the ring sit on vpg too. Eight units of gate area on d5, which sits at
+* vpg through the cascode, feed iconv about as much, because a unit with no drain voltage leaks more than a
+* biased one. The ratio then stays within 0.2% at every corner and crossing.
+xm5g1 vdd d5 vdd vdd sg13_lv_pmos w=1u l=32u
+xm5g2 vdd d5 vdd vdd sg13_lv_pmos w=1u l=32u
+xm5g3 vdd d5 vdd vdd sg13_lv_pmos w=1u l=32u
+xm5g4 vdd d5 vdd vdd sg13_lv_pmos w=1u l=32u
+xm5g5 vdd d5 vdd vdd sg13_lv_pmos w=1u l=32u
+xm5g6 vdd d5 vdd vdd sg13_lv_pmos w=1u l=32u
+xm5g7 vdd d5 vdd vdd sg13_lv_pmos w=1u l=32u
+xm5g8 vdd d5 vdd vdd sg13_lv_pmos w=1u l=32u
+
+* itail, two small units
+xm6a d6 vpg vdd vdd sg13_lv_pmos w=0.5u l=16u
+xm6b d6 vpg vdd vdd sg13_lv_pmos w=0.5u l=16u
+xm6e itail vc d6 vdd sg13_lv_pmos w=4u l=1u
+
+* phase generator source, one unit
+xm8a d8 vpg vdd vdd sg13_lv_pmos w=1u l=32u
+xm8e iphase vc d8 vdd sg13_lv_pmos w=2u l=1u
 
 * off state
 * en low lifts vpg and grounds vn, so every branch is cut
@@ -57,16 +85,19 @@ xsue sus enb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xsu vn k sus vdd sg13_lv_pmos w=0.15u l=20u
 
 * ready detector
-* A quarter-unit sink from vn against an eighth-unit source from vpg: rdet falls only once the NMOS side carries
-* current. A supply ramp leaves vpg behind vdd and turns the PMOS copies on early, which must not read as biased.
-xrp rdet vpg vdd vdd sg13_lv_pmos w=0.5u l=8u
+* A sink of about a quarter of the R-branch current from vn against an eighth from vpg (two units in series):
+* rdet falls only once the NMOS side carries current. A supply ramp leaves vpg behind vdd and turns the PMOS
+* copies on early, which must not read as biased.
+xrpa rdet vpg rps vdd sg13_lv_pmos w=0.5u l=16u
+xrpb rps vpg vdd vdd sg13_lv_pmos w=0.5u l=16u
 xrn rdet vn vss vss sg13_lv_nmos w=1u l=4u
 xrk rdet en vdd vdd sg13_lv_pmos w=0.15u l=1u
 
 * ready delay
-* An eighth-unit copy charges 37 fF once rdet is low, which holds ready low for about 15 us after the reference
-* is biased and so past the end of a fast supply ramp.
-xdp dsrc vpg vdd vdd sg13_lv_pmos w=0.5u l=8u
+* An eighth of the R-branch current (two units in series) charges 37 fF once rdet is low, which holds ready low
+* for about 15 us after the reference is biased and so past the end of a fast supply ramp.
+xdpa dsrc vpg dps vdd sg13_lv_pmos w=0.5u l=16u
+xdpb dps vpg vdd vdd sg13_lv_pmos w=0.5u l=16u
 xds rdel rdet dsrc vdd sg13_lv_pmos w=0.15u l=0.13u
 xdn rdel rdet vss vss sg13_lv_nmos w=0.3u l=0.13u
 xdc rdel vss cap_cmim w=5u l=5u

@@ -2,10 +2,10 @@
 
 .subckt timer_core vdd vss en preset vref vctrl ck p1 p2 clk ready
 
-xreference vdd vss en vref s itail ifloor iphase ready reference
+xreference vdd vss en vref s itail pbias iphase ready reference
 xconverter vdd vss en s p1 p2 vsample converter
 xamplifier vdd vss en preset itail vref vsample vctrl amplifier
-xring vdd vss en vctrl ifloor ck ring
+xring vdd vss en vctrl pbias ck ring
 xphases vdd vss en iphase ck p1 p2 clk phases
 
 * estimated wire loads
