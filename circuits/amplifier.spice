@@ -1,39 +1,64 @@
 * Subthreshold error amplifier
 
-.subckt amplifier vdd vss en preset itail vref vsample vctrl
+.subckt amplifier vdd vss en preset pbias vref vsample vctrl
 
-* enable inverter, minimum devices for a static logic level
+* enable inverter
 xeni enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 xenp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * slow preset inverters
-* Long channels stretch the preset edges, because a nanosecond edge coupled through xst and xpt into the
-* high-impedance tail and replica nodes stopped the transient solver.
+* Long channels stretch the preset edges, because a nanosecond edge coupled through the switches into the
+* high-impedance replica node stopped the transient solver.
 xpri presetb preset vss vss sg13_lv_nmos w=0.15u l=2u
 xprp presetb preset vdd vdd sg13_lv_pmos w=0.15u l=2u
 xpdi presetd presetb vss vss sg13_lv_nmos w=0.15u l=2u
 xpdp presetd presetb vdd vdd sg13_lv_pmos w=0.15u l=2u
 
-* PMOS input pair, 32 um2 each for offset
+* tail, two units of the reference mirror
+xt1 tail pbias vdd vdd sg13_lv_pmos w=1u l=32u
+xt2 tail pbias vdd vdd sg13_lv_pmos w=1u l=32u
+
+* PMOS input pair
+* 40 um2 each keeps their share of the random offset near 0.5 mV, and their gate adds about 0.1 pF to vsample.
 * vsample drives the diode side, so vctrl rises while vsample is above vref.
-xin1 da vsample itail vdd sg13_lv_pmos w=8u l=4u
-xin2 vctrl vref itail vdd sg13_lv_pmos w=8u l=4u
+xin1 da vsample tail vdd sg13_lv_pmos w=2u l=20u
+xin2 vctrl vref tail vdd sg13_lv_pmos w=2u l=20u
 
-* NMOS mirror load, long and narrow to lower its referred offset
-xld1 da da vss vss sg13_lv_nmos w=1u l=40u
-xld2 vctrl da vss vss sg13_lv_nmos w=1u l=40u
+* NMOS mirror load
+* Four 1 um by 40 um units in series on each side, 160 um2 for matching. The ring control device has the same
+* current density, so the lock level of vctrl follows the load diode voltage da over the corners. The gate
+* current of these devices at 70 C is drawn from da and about balances that of the ring control device on vctrl.
+xld1a da da la1 vss sg13_lv_nmos w=1u l=40u
+xld1b la1 da la2 vss sg13_lv_nmos w=1u l=40u
+xld1c la2 da la3 vss sg13_lv_nmos w=1u l=40u
+xld1d la3 da vss vss sg13_lv_nmos w=1u l=40u
+xld2a vctrl da lb1 vss sg13_lv_nmos w=1u l=40u
+xld2b lb1 da lb2 vss sg13_lv_nmos w=1u l=40u
+xld2c lb2 da lb3 vss sg13_lv_nmos w=1u l=40u
+xld2d lb3 da vss vss sg13_lv_nmos w=1u l=40u
 
-* loop capacitor C_L of 7.8 pF, so itail slews vctrl by about 0.8 V/ms and the loop crosses over well below f/30
+* loop capacitor C_L of 7.8 pF
 xcl vctrl vss cap_cmim w=72u l=72u
 
 * preset
-* While preset is high the itail current is steered into xrep, a copy of the ring control device 27 times as wide,
-* whose gate then sits where the ring control device carries a quarter of the floor current.
-xst itail presetb rep vdd sg13_lv_pmos w=0.3u l=0.13u
-xrep rep rep vss vss sg13_lv_nmos w=27u l=0.13u
-xpt vctrl presetd rep vss sg13_lv_nmos w=0.3u l=0.13u
+* While preset is high a copy of about twice the R-branch current charges C_L into xrep, five units of the ring
+* control device in parallel, whose gate then sits where the ring control device carries about a third of its
+* lock current, about 40 mV below the lock level.
+xps ps pbias vdd vdd sg13_lv_pmos w=1u l=4u
+xpsw rep presetb ps vdd sg13_lv_pmos w=0.3u l=0.13u
+xrep1 rep rep vss vss sg13_lv_nmos w=0.5u l=20u
+xrep2 rep rep vss vss sg13_lv_nmos w=0.5u l=20u
+xrep3 rep rep vss vss sg13_lv_nmos w=0.5u l=20u
+xrep4 rep rep vss vss sg13_lv_nmos w=0.5u l=20u
+xrep5 rep rep vss vss sg13_lv_nmos w=0.5u l=20u
+* The preset switch is a stacked pair, because the leakage of one device at 70 C, tens of pA drawn from vctrl,
+* would add a few tenths of a mV of offset.
+xpt1 vctrl presetd pt vss sg13_lv_nmos w=0.3u l=0.13u
+xpt2 pt presetd rep vss sg13_lv_nmos w=0.3u l=0.13u
 
 * hold at vss while disabled
-xoff vctrl enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+* The clamp ties vctrl to da, which the load diode pulls to vss while disabled. Once locked vctrl sits next to
+* da, so the clamp draws no leakage from vctrl.
+xoff vctrl enb da vss sg13_lv_nmos w=0.3u l=0.13u
 
 .ends amplifier

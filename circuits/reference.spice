@@ -49,7 +49,7 @@ xm5e iconv vc d5 vdd sg13_lv_pmos w=8u l=1u
 
 * gate current compensation
 * The gate current of every device on vpg, about 15 pA a unit at 70 C, flows through the R branch and not through
-* iconv, and the floor and limit units of the ring sit on vpg too. Eight units of gate area on d5, which sits at
+* iconv, and the floor and limit units of the ring sit on vpg too. Nine units of gate area on d5, which sits at
 * vpg through the cascode, feed iconv about as much, because a unit with no drain voltage leaks more than a
 * biased one. The ratio then stays within 0.2% at every corner and crossing.
 xm5g1 vdd d5 vdd vdd sg13_lv_pmos w=1u l=32u
@@ -60,6 +60,7 @@ xm5g5 vdd d5 vdd vdd sg13_lv_pmos w=1u l=32u
 xm5g6 vdd d5 vdd vdd sg13_lv_pmos w=1u l=32u
 xm5g7 vdd d5 vdd vdd sg13_lv_pmos w=1u l=32u
 xm5g8 vdd d5 vdd vdd sg13_lv_pmos w=1u l=32u
+xm5g9 vdd d5 vdd vdd sg13_lv_pmos w=1u l=32u
 
 * itail, two small units
 xm6a d6 vpg vdd vdd sg13_lv_pmos w=0.5u l=16u

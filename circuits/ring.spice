@@ -10,18 +10,33 @@ xfl1 fs1 pbias vdd vdd sg13_lv_pmos w=1u l=32u
 xfl2 fs2 pbias fs1 vdd sg13_lv_pmos w=1u l=32u
 xfl3 vbn pbias fs2 vdd sg13_lv_pmos w=1u l=32u
 
-* control limiter
-* Three units cap the control current at three quarters of the R-branch current, which bounds the top
-* frequency at 1.6 to 2.1 times the locked frequency and so within the speed of the phase generator.
-xlim1 q pbias vdd vdd sg13_lv_pmos w=1u l=32u
-xlim2 q pbias vdd vdd sg13_lv_pmos w=1u l=32u
-xlim3 q pbias vdd vdd sg13_lv_pmos w=1u l=32u
+* control path
+* The control device pulls from a small PMOS diode, and a copy of three times its width feeds the starving diode.
+* Both share the source node that four units of the reference mirror feed, so the copy stops at three quarters
+* of the R-branch current, which bounds the top frequency at 1.6 to 2.1 times the locked frequency. The control
+* device's source sits at vss.
+xlim1 w pbias vdd vdd sg13_lv_pmos w=1u l=32u
+xlim2 w pbias vdd vdd sg13_lv_pmos w=1u l=32u
+xlim3 w pbias vdd vdd sg13_lv_pmos w=1u l=32u
+xlim4 w pbias vdd vdd sg13_lv_pmos w=1u l=32u
+xpc pc pc w vdd sg13_lv_pmos w=0.5u l=2u
+xcp1 vbn pc w vdd sg13_lv_pmos w=0.5u l=2u
+xcp2 vbn pc w vdd sg13_lv_pmos w=0.5u l=2u
+xcp3 vbn pc w vdd sg13_lv_pmos w=0.5u l=2u
 
 * control device
-* Two minimum-length devices in series: the halo gives the highest threshold of the lv NMOS and the stack
-* cuts their leakage at vctrl of 0 V, which would otherwise add to the floor at 70 C.
-xctl1 q vctrl qc vss sg13_lv_nmos w=0.8u l=0.13u
-xctl2 qc vctrl vbn vss sg13_lv_nmos w=0.8u l=0.13u
+* Eight 0.5 um by 20 um units in series, the density of the amplifier's load units, at about half the load's
+* current when locked. vctrl then settles within 15 mV of the load diode voltage of the amplifier at every
+* corner, where its systematic offset is smallest, although the threshold of the lv NMOS moves by 0.2 V over
+* the corners. The small gate area keeps the gate current drawn from vctrl near 50 pA at 70 C.
+xctl1 pc vctrl c1 vss sg13_lv_nmos w=0.5u l=20u
+xctl2 c1 vctrl c2 vss sg13_lv_nmos w=0.5u l=20u
+xctl3 c2 vctrl c3 vss sg13_lv_nmos w=0.5u l=20u
+xctl4 c3 vctrl c4 vss sg13_lv_nmos w=0.5u l=20u
+xctl5 c4 vctrl c5 vss sg13_lv_nmos w=0.5u l=20u
+xctl6 c5 vctrl c6 vss sg13_lv_nmos w=0.5u l=20u
+xctl7 c6 vctrl c7 vss sg13_lv_nmos w=0.5u l=20u
+xctl8 c7 vctrl vss vss sg13_lv_nmos w=0.5u l=20u
 
 * NMOS starving diode
 xbn vbn vbn vss vss sg13_lv_nmos w=0.3u l=2u
