@@ -4,7 +4,7 @@ Wake-up timer amplifier systematic offset within 15 mV of the load diode voltage
 
 vsup vdd 0 {vdd}
 ren vdd en 10k
-xref vdd 0 en vref iconv itail pbias iphase ready reference
+xref vdd 0 en vref iconv pbias iphase ready reference
 vconv iconv 0 0.07
 vph iphase 0 0.3
 

@@ -5,18 +5,18 @@ Wake-up timer iconv mirror ratio
 * reference with its converter node held over the sawtooth range
 vsup vdd 0 {vdd}
 ren vdd en 10k
-xref vdd 0 en vref iconv itail ifloor iphase ready reference
+xref vdd 0 en vref iconv pbias iphase ready reference
 vconv iconv 0 0.1
 
 * real loads on the other copies
-xamp vdd 0 en 0 itail vref vref vctrl amplifier
-* The ring and phase generator are stopped so that the operating point is static. Their bias diodes still
-* load ifloor and iphase as in the circuit.
-xring vdd 0 0 vctrl ifloor ck ring
+xamp vdd 0 en 0 pbias vref vref vctrl amplifier
+* The ring and phase generator are stopped so that the operating point is static. Their bias devices still
+* load pbias and iphase as in the circuit.
+xring vdd 0 0 vctrl pbias ck ring
 xph vdd 0 0 iphase ck p1 p2 clk phases
 
 * The beta multiplier also has a zero-current solution, so the operating point is started near the biased one.
-.nodeset v(xref.vpg)={vdd-0.3} v(xref.vn)=0.1 v(xref.vc)={vdd-0.6}
+.nodeset v(pbias)={vdd-0.4} v(xref.vn)=0.1 v(xref.vc)={vdd-0.7}
 
 .control
 set num_threads=1
@@ -25,7 +25,7 @@ save all @n.xref.xm2a.nsg13_lv_nmos[ids] @n.xref.xm2b.nsg13_lv_nmos[ids] @n.xref
 dc vconv 0.0 0.2 0.01
 let ir = @n.xref.xm2a.nsg13_lv_nmos[ids] + @n.xref.xm2b.nsg13_lv_nmos[ids] + @n.xref.xm2c.nsg13_lv_nmos[ids] + @n.xref.xm2d.nsg13_lv_nmos[ids] + @n.xref.xm2e.nsg13_lv_nmos[ids] + @n.xref.xm2f.nsg13_lv_nmos[ids] + @n.xref.xm2g.nsg13_lv_nmos[ids] + @n.xref.xm2h.nsg13_lv_nmos[ids]
 let error = 100*(i(vconv)/ir - 1)
-let vds_diff = 1000*(v(xref.d5) - v(xref.vpg))
+let vds_diff = 1000*(v(xref.d5) - v(pbias))
 meas dc error_max max error from=0.02 to=0.2
 meas dc error_min min error from=0.02 to=0.2
 meas dc vds_max max vds_diff from=0.02 to=0.2

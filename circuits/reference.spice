@@ -1,6 +1,6 @@
 * Beta-multiplier current reference
 
-.subckt reference vdd vss en vref iconv itail vpg iphase ready
+.subckt reference vdd vss en vref iconv vpg iphase ready
 
 * enable inverter
 xeni enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -61,11 +61,6 @@ xm5g6 vdd d5 vdd vdd sg13_lv_pmos w=1u l=32u
 xm5g7 vdd d5 vdd vdd sg13_lv_pmos w=1u l=32u
 xm5g8 vdd d5 vdd vdd sg13_lv_pmos w=1u l=32u
 xm5g9 vdd d5 vdd vdd sg13_lv_pmos w=1u l=32u
-
-* itail, two small units
-xm6a d6 vpg vdd vdd sg13_lv_pmos w=0.5u l=16u
-xm6b d6 vpg vdd vdd sg13_lv_pmos w=0.5u l=16u
-xm6e itail vc d6 vdd sg13_lv_pmos w=4u l=1u
 
 * phase generator source, one unit
 xm8a d8 vpg vdd vdd sg13_lv_pmos w=1u l=32u

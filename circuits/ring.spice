@@ -12,17 +12,17 @@ xfl3 vbn pbias fs2 vdd sg13_lv_pmos w=1u l=32u
 
 * control path
 * The control device pulls from a small PMOS diode, and a copy of three times its width feeds the starving diode.
-* Both share the source node that four units of the reference mirror feed, so the copy stops at three quarters
-* of the R-branch current, which bounds the top frequency at 1.6 to 2.1 times the locked frequency. The control
-* device's source sits at vss.
-xlim1 w pbias vdd vdd sg13_lv_pmos w=1u l=32u
-xlim2 w pbias vdd vdd sg13_lv_pmos w=1u l=32u
-xlim3 w pbias vdd vdd sg13_lv_pmos w=1u l=32u
-xlim4 w pbias vdd vdd sg13_lv_pmos w=1u l=32u
-xpc pc pc w vdd sg13_lv_pmos w=0.5u l=2u
-xcp1 vbn pc w vdd sg13_lv_pmos w=0.5u l=2u
-xcp2 vbn pc w vdd sg13_lv_pmos w=0.5u l=2u
-xcp3 vbn pc w vdd sg13_lv_pmos w=0.5u l=2u
+* One unit of the reference mirror feeds the diode and three feed the copy, so however hard vctrl drives, the
+* copy stops at three quarters of the R-branch current. That bounds the top frequency at 1.6 to 2.1 times the
+* locked frequency.
+xlim1 w1 pbias vdd vdd sg13_lv_pmos w=1u l=32u
+xlim2 w3 pbias vdd vdd sg13_lv_pmos w=1u l=32u
+xlim3 w3 pbias vdd vdd sg13_lv_pmos w=1u l=32u
+xlim4 w3 pbias vdd vdd sg13_lv_pmos w=1u l=32u
+xpc pc pc w1 vdd sg13_lv_pmos w=0.5u l=2u
+xcp1 vbn pc w3 vdd sg13_lv_pmos w=0.5u l=2u
+xcp2 vbn pc w3 vdd sg13_lv_pmos w=0.5u l=2u
+xcp3 vbn pc w3 vdd sg13_lv_pmos w=0.5u l=2u
 
 * control device
 * Eight 0.5 um by 20 um units in series, the density of the amplifier's load units, at about half the load's

@@ -2,9 +2,9 @@
 
 .subckt timer_core vdd vss en preset vref vctrl ck p1 p2 clk ready
 
-xreference vdd vss en vref s itail pbias iphase ready reference
+xreference vdd vss en vref s pbias iphase ready reference
 xconverter vdd vss en s p1 p2 vsample converter
-xamplifier vdd vss en preset itail vref vsample vctrl amplifier
+xamplifier vdd vss en preset pbias vref vsample vctrl amplifier
 xring vdd vss en vctrl pbias ck ring
 xphases vdd vss en iphase ck p1 p2 clk phases
 
@@ -14,6 +14,7 @@ cw_s s vss 5f
 cw_vref vref vss 3f
 cw_vsample vsample vss 3f
 cw_vctrl vctrl vss 5f
+cw_pbias pbias vss 5f
 cw_ck ck vss 3f
 cw_p1 p1 vss 5f
 cw_p2 p2 vss 5f
