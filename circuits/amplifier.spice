@@ -19,10 +19,11 @@ xt1 tail pbias vdd vdd sg13_lv_pmos w=1u l=32u
 xt2 tail pbias vdd vdd sg13_lv_pmos w=1u l=32u
 
 * PMOS input pair
-* 40 um2 each keeps their share of the random offset near 0.5 mV, and their gate adds about 0.1 pF to vsample.
-* vsample drives the diode side, so vctrl rises while vsample is above vref.
-xin1 da vsample tail vdd sg13_lv_pmos w=2u l=20u
-xin2 vctrl vref tail vdd sg13_lv_pmos w=2u l=20u
+* 20 um2 each keeps their share of the random offset near 0.7 mV. A larger gate would add to the gate current,
+* about 5 pA at 70 C, that droops vsample between samples. vsample drives the diode side, so vctrl rises while
+* vsample is above vref.
+xin1 da vsample tail vdd sg13_lv_pmos w=1u l=20u
+xin2 vctrl vref tail vdd sg13_lv_pmos w=1u l=20u
 
 * NMOS mirror load
 * Four 1 um by 40 um units in series on each side, 160 um2 for matching. The ring control device has the same

@@ -18,21 +18,23 @@ xs1 s p1 c vss sg13_lv_nmos w=0.15u l=0.13u
 xs2 c p2 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * ping-pong track and hold
-* C_H2 of 55 fF and the amplifier gate of about 0.11 pF stay below a third of C_H1.
+* C_H2 of 0.14 pF and the amplifier gate of about 60 fF stay at a third of C_H1. C_H2 is as large as that
+* allows, because the charge that xt2 injects when p2 falls lowers vsample by about 1 mV.
 xt1 s p1 h1 vss sg13_lv_nmos w=0.15u l=0.13u
 xch1 h1 vss cap_cmim w=19.95u l=19.95u
 xt2 h1 p2 vsample vss sg13_lv_nmos w=0.15u l=0.13u
-xch2 vsample vss cap_cmim w=6u l=6u
+xch2 vsample vss cap_cmim w=9.5u l=9.5u
 
 * clear while disabled
-* Stacked pairs cut the leakage from s and h1 once enabled. vsample is cleared through h1, so that its only
-* switches join it to h1, which sits at the same voltage once locked and so draws no leakage from the held sample.
+* Stacked pairs cut the leakage from s and the hold nodes once enabled. vsample is cleared through h1, which
+* sits near vsample once locked, so that no switch holds vsample against vss.
 xcs1 s enb cs vss sg13_lv_nmos w=0.15u l=0.13u
 xcs2 cs enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xcc1 c enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xch11 h1 enb ch vss sg13_lv_nmos w=0.15u l=0.13u
 xch12 ch enb vss vss sg13_lv_nmos w=0.15u l=0.13u
-xcv vsample enb h1 vss sg13_lv_nmos w=0.15u l=0.13u
+xcva vsample enb cv vss sg13_lv_nmos w=0.15u l=0.13u
+xcvb cv enb h1 vss sg13_lv_nmos w=0.15u l=0.13u
 
 .ends converter
 
