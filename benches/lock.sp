@@ -34,7 +34,8 @@ xcc cc 0 timing_capacitor
 .control
 set num_threads=1
 * A 20 ns step ceiling let the fast corner run to its stop, where 50 ns stopped on 'timestep too small'.
-save v(vdd) v(en) v(xdut.clk) v(xdut.p1) v(xdut.p2) v(xdut.vref) v(wake) v(xdut.preset) i(vrc) i(vcc)
+save v(vdd) v(en) v(xdut.clk) v(xdut.p1) v(xdut.p2) v(xdut.vref) v(wake) v(xdut.preset) v(xdut.ready) i(vrc) i(vcc)
+save v(xdut.vctrl) v(xdut.xcore.xamplifier.da) v(xdut.xcore.vsample) v(xdut.xcore.s)
 tran 20n 1.5m
 
 * resistor at each level, then at the vref of the run
@@ -65,6 +66,11 @@ end
 meas tran icap avg i(vcc) from=300.1u to=300.9u
 let c_f = abs(icap)*1u/0.07
 
+* lock level of vctrl against the load diode voltage of the amplifier
+meas tran vctrl_lock avg v(xdut.vctrl) from=1.3m to=1.5m
+meas tran da_lock avg v(xdut.xcore.xamplifier.da) from=1.3m to=1.5m
+meas tran vsample_lock avg v(xdut.xcore.vsample) from=1.3m to=1.5m
+
 * preset release and wake before the hold-off ends
 meas tran preset_fall_us when v(xdut.preset)=0.6 fall=1
 meas tran wake_max max v(wake) from=5u to=1.5m
@@ -79,6 +85,12 @@ echo "c_f = $&c_f"
 let preset_release_us = preset_fall_us*1e6 - 5
 echo "preset_release_us = $&preset_release_us"
 echo "wake_max_v = $&wake_max"
+let vctrl_mv = 1000*vctrl_lock
+let vctrl_da_mv = 1000*(vctrl_lock - da_lock)
+let vsample_offset_mv = 1000*(vsample_lock - vref_lock)
+echo "vctrl_mv = $&vctrl_mv"
+echo "vctrl_da_mv = $&vctrl_da_mv"
+echo "vsample_offset_mv = $&vsample_offset_mv"
 
 set wr_singlescale
 set wr_vecnames
@@ -86,7 +98,11 @@ let en = v(en)
 let clk = v(xdut.clk)
 let p1 = v(xdut.p1)
 let p2 = v(xdut.p2)
-wrdata lock.dat en clk p1 p2
+let ready = v(xdut.ready)
+let vctrl = v(xdut.vctrl)
+let vsample = v(xdut.xcore.vsample)
+let s = v(xdut.xcore.s)
+wrdata lock.dat en clk p1 p2 ready vctrl vsample s
 .endc
 
 .end

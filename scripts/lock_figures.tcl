@@ -40,6 +40,34 @@ proc phase_gap {times falling rising level t_start t_end} {
     return $shortest
 }
 
+# Count the clock cycles in which a phase does not rise exactly once
+proc missed_phases {times clk p1 p2 level t_start} {
+    set edges {}
+    foreach edge [measure::crossings $times $clk $level rise] {
+        if {$edge >= $t_start} {
+            lappend edges $edge
+        }
+    }
+    set p1_rises [measure::crossings $times $p1 $level rise]
+    set p2_rises [measure::crossings $times $p2 $level rise]
+    set missed 0
+    foreach start [lrange $edges 0 end-1] end [lrange $edges 1 end] {
+        foreach rises [list $p1_rises $p2_rises] {
+            set count 0
+            foreach rise $rises {
+                if {$rise >= $start && $rise < $end} {
+                    incr count
+                }
+            }
+            if {$count != 1} {
+                incr missed
+                break
+            }
+        }
+    }
+    return $missed
+}
+
 measure::main {
     # Read the inputs
     set parameters [measure::read_par [measure::input lock.par] {vdd r_ohm c_f t_stop}]
@@ -49,7 +77,7 @@ measure::main {
             measure::fail "lock.par gives $name = [set $name], which must be positive"
         }
     }
-    set table [measure::read_table [measure::input lock.dat] {en clk p1 p2}]
+    set table [measure::read_table [measure::input lock.dat] {en clk p1 p2 ready}]
     set times [dict get $table time]
     if {[lindex $times end] < $t_stop * (1 - 1e-6)} {
         measure::fail "lock.dat ends at [lindex $times end] s, before t_stop = $t_stop s"
@@ -61,6 +89,14 @@ measure::main {
         measure::fail "en never rises through half of vdd"
     }
     set t_en [lindex $en_rises 0]
+
+    # Count the missed phases once the reference is up
+    set ready_rises [measure::crossings $times [dict get $table ready] [expr {$vdd / 2}] rise]
+    if {[llength $ready_rises] == 0} {
+        measure::fail "ready never rises through half of vdd"
+    }
+    measure::figure missed_phases [missed_phases $times [dict get $table clk] \
+        [dict get $table p1] [dict get $table p2] [expr {$vdd / 2}] [lindex $ready_rises 0]]
 
     # Take the clock edges after enable
     set edges {}

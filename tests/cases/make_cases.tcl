@@ -164,7 +164,7 @@ proc cases::garble {path {text 1.2.3e-4}} {
 proc cases::lock_case {dir args} {
     array set option {
         -slow_cycles 30 -gap12 35e-9 -gap21 60e-9 -vdd 1.2 -r_ohm 5.01e6
-        -c_f 2.003e-12 -t_stop 1.5e-3 -t_en 10e-6 -clock_stop ""
+        -c_f 2.003e-12 -t_stop 1.5e-3 -t_en 10e-6 -clock_stop "" -t_ready 15e-6 -drop {}
     }
     array set option $args
     set vdd $option(-vdd)
@@ -194,7 +194,9 @@ proc cases::lock_case {dir args} {
     set p1 {0.0 0.0}
     set p2 {0.0 0.0}
     set late [lindex $edges end-40]
+    set cycle -1
     foreach start [lrange $edges 0 end-1] end [lrange $edges 1 end] {
+        incr cycle
         set cycle_period [expr {$end - $start}]
         if {$start < $late} {
             lassign {10e-9 10e-9} gap12 gap21
@@ -206,7 +208,9 @@ proc cases::lock_case {dir args} {
         set p2_rise [expr {$p1_fall + $gap12}]
         set p2_fall [expr {$end + 0.5e-6 - $gap21}]
         lappend p1 {*}[rise_at $p1_rise 0.1 20e-9 $vdd] {*}[fall_at $p1_fall 0.1 20e-9 $vdd]
-        lappend p2 {*}[rise_at $p2_rise 0.1 20e-9 $vdd] {*}[fall_at $p2_fall 0.1 20e-9 $vdd]
+        if {$cycle ni $option(-drop)} {
+            lappend p2 {*}[rise_at $p2_rise 0.1 20e-9 $vdd] {*}[fall_at $p2_fall 0.1 20e-9 $vdd]
+        }
     }
 
     # Draw the enable
@@ -217,11 +221,18 @@ proc cases::lock_case {dir args} {
         set en [list 0.0 0.0 {*}[rise_at $option(-t_en) 0.5 1e-6 $vdd]]
     }
 
+    # Draw the ready output
+    if {$option(-t_ready) eq "none"} {
+        set ready {0.0 0.0}
+    } else {
+        set ready [list 0.0 0.0 {*}[rise_at $option(-t_ready) 0.5 1e-6 $vdd]]
+    }
+
     set clk [clock $edges $vdd]
-    set times [grid $t_stop 3000 $en $clk $p1 $p2]
-    write_table [file join $dir lock.dat] {time en clk p1 p2} \
+    set times [grid $t_stop 3000 $en $clk $p1 $p2 $ready]
+    write_table [file join $dir lock.dat] {time en clk p1 p2 ready} \
         [list $times [sample $en $times] [sample $clk $times] \
-              [sample $p1 $times] [sample $p2 $times]]
+              [sample $p1 $times] [sample $p2 $times] [sample $ready $times]]
     write_par [file join $dir lock.par] [list vdd $vdd r_ohm $option(-r_ohm) \
         c_f $option(-c_f) t_stop $t_stop]
 
@@ -230,7 +241,8 @@ proc cases::lock_case {dir args} {
         freq_hz $frequency \
         freq_error_pct [expr {100 * ($frequency * $option(-r_ohm) * $option(-c_f) - 1)}] \
         lock_us [expr {1e6 * ($t_lock - $option(-t_en))}] \
-        gap_ns [expr {1e9 * min($option(-gap12), $option(-gap21))}]]
+        gap_ns [expr {1e9 * min($option(-gap12), $option(-gap21))}] \
+        missed_phases [llength $option(-drop)]]
 }
 
 # Write a supply bench case

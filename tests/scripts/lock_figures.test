@@ -2,7 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-set tolerances {freq_hz 0.01 freq_error_pct 1e-4 lock_us 1e-3 gap_ns 0.05}
+set tolerances {freq_hz 0.01 freq_error_pct 1e-4 lock_us 1e-3 gap_ns 0.05 missed_phases 0}
 
 test lock-1.1 {frequency step with the shorter gap from p1 to p2} -body {
     set dir [case_dir]
@@ -103,4 +103,24 @@ test lock-3.6 {table that ends before t_stop} -body {
 } -result {}
 
 remove_cases
+
+test lock-3.1 {one cycle without p2 counts one missed phase} -body {
+    set dir [case_dir]
+    set answer [cases::lock_case $dir -drop {40}]
+    check_figures [run_script lock_figures $dir] $answer {missed_phases 0 freq_hz 0.01}
+} -result {}
+
+test lock-3.2 {three cycles without p2, one of them before ready} -body {
+    set dir [case_dir]
+    set answer [cases::lock_case $dir -drop {0 40 41} -t_ready 25e-6]
+    dict set answer missed_phases 2
+    check_figures [run_script lock_figures $dir] $answer {missed_phases 0}
+} -result {}
+
+test lock-3.3 {ready that never rises} -body {
+    set dir [case_dir]
+    cases::lock_case $dir -t_ready none
+    check_failure [run_script lock_figures $dir] {ready never rises} {missed_phases freq_hz}
+} -result {}
+
 cleanupTests
