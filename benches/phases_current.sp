@@ -1,27 +1,32 @@
 Wake-up timer phase generator current
 
 .include circuits/timer_core.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * The phase generator has a supply of its own so that its current is read alone. The ring, reference and
-* converter are its real neighbours. The clock drives the cells that sit on clk in the synthesised wake logic,
-* three sg13g2_dfrbpq_1 and two sg13g2_lgcp_1, with their data inputs held.
+* converter are its real neighbours. The clock drives the two cells that sit on clk in the synthesised wake
+* logic, the first counter stage (toggling) and the clock gate (held open).
 vsup vdd 0 {vdd}
 vph vdd_ph 0 {vdd}
 ven en_src 0 pwl(0 0 5u 0 5.005u {vdd})
 ren en_src en 1k
-xref vdd 0 en vref s itail ifloor iphase ready reference
+xref vdd 0 en vref s itail pbias iphase ready reference
 xconv vdd 0 en s p1 p2 vsample converter
-xring vdd 0 en vctrl ifloor ck ring
+xring vdd 0 en vctrl pbias ck ring
 xph vdd_ph 0 en iphase ck p1 p2 clk phases
-xload0 q0 clk 0 vdd vdd 0 sg13g2_dfrbpq_1
-xload1 q1 clk 0 vdd vdd 0 sg13g2_dfrbpq_1
-xload2 q2 clk 0 vdd vdd 0 sg13g2_dfrbpq_1
-xload3 g3 clk 0 vdd 0 sg13g2_lgcp_1
-xload4 g4 clk 0 vdd 0 sg13g2_lgcp_1
+cw_ck ck 0 3f
+cw_p1 p1 0 5f
+cw_p2 p2 0 5f
+xcount q qn clk qn ready vdd 0 sg13g2_dfrbp_1
+xgate gclk clk ready vdd 0 sg13g2_lgcp_1
 cw_clk clk 0 10f
+cw_q q 0 2f
+cw_qn qn 0 2f
+cw_gclk gclk 0 5f
 
 * ring held near lock by a fixed control voltage
-vctrl vctrl_src 0 0.17
+* 0.3 V runs the ring near 100 kHz at the typical corner.
+vctrl vctrl_src 0 0.3
 rctrl vctrl_src vctrl 100k
 
 .control

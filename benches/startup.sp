@@ -27,7 +27,8 @@ save @n.xen.xreference.xm2a.nsg13_lv_nmos[ids] @n.xen.xreference.xm2b.nsg13_lv_n
 save @n.xramp.xreference.xm2a.nsg13_lv_nmos[ids] @n.xramp.xreference.xm2b.nsg13_lv_nmos[ids] @n.xramp.xreference.xm2c.nsg13_lv_nmos[ids] @n.xramp.xreference.xm2d.nsg13_lv_nmos[ids] @n.xramp.xreference.xm2e.nsg13_lv_nmos[ids] @n.xramp.xreference.xm2f.nsg13_lv_nmos[ids] @n.xramp.xreference.xm2g.nsg13_lv_nmos[ids] @n.xramp.xreference.xm2h.nsg13_lv_nmos[ids]
 save @n.xen.xreference.xsu.nsg13_lv_pmos[ids] @n.xen.xreference.xkdet.nsg13_lv_pmos[ids]
 save @n.xramp.xreference.xsu.nsg13_lv_pmos[ids] @n.xramp.xreference.xkdet.nsg13_lv_pmos[ids]
-tran 50n 160u
+* Record 400 us, long enough that a start through leakage alone shows as a late figure and not as none.
+tran 100n 400u
 
 set wr_singlescale
 set wr_vecnames

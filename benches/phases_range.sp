@@ -1,0 +1,59 @@
+Wake-up timer phase generator over the ring range
+
+.include circuits/timer_core.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supply and enable
+* en rises at 5 us with a 5 ns edge through 1 kOhm.
+vsup vdd 0 {vdd}
+ven en_src 0 pwl(0 0 5u 0 5.005u {vdd})
+ren en_src en 1k
+
+* blocks with their estimated wire loads
+xref vdd 0 en vref s itail pbias iphase ready reference
+xconv vdd 0 en s p1 p2 vsample converter
+xring vdd 0 en vctrl pbias ck ring
+xph vdd 0 en iphase ck p1 p2 clk phases
+cw_ck ck 0 3f
+cw_p1 p1 0 5f
+cw_p2 p2 0 5f
+
+* clock load of the wake logic
+* The first counter stage toggles and the clock gate is held open, as in the synthesised logic.
+xcount q qn clk qn ready vdd 0 sg13g2_dfrbp_1
+xgate gclk clk ready vdd 0 sg13g2_lgcp_1
+cw_clk clk 0 10f
+cw_q q 0 2f
+cw_qn qn 0 2f
+cw_gclk gclk 0 5f
+
+* ring control through 100 kOhm, at vss for the floor
+vctl ctl 0 0
+rctl ctl vctrl 100k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(ck) v(p1) v(p2)
+
+* run the ring at its floor
+tran 20n 600u
+let vdd = v(vdd)
+let ck = v(ck)
+let p1 = v(p1)
+let p2 = v(p2)
+wrdata floor.dat vdd ck p1 p2
+
+* run the ring at its top
+let top = v(vdd)[0]
+alter vctl dc = $&top
+tran 20n 150u
+let vdd = v(vdd)
+let ck = v(ck)
+let p1 = v(p1)
+let p2 = v(p2)
+wrdata top.dat vdd ck p1 p2
+.endc
+
+.end
