@@ -4,38 +4,50 @@ Wake-up timer mismatch from amplifier offset and mirror ratio
 
 vsup vdd 0 {vdd}
 ren vdd en 10k
-xref vdd 0 en vref iconv itail ifloor iphase ready reference
-vconv iconv 0 0.1
-vsample vsample 0 0.067
-xamp vdd 0 en 0 itail vref vsample vctrl amplifier
-* The ring and phase generator are stopped so that the operating point is static. Their bias diodes still
-* load ifloor and iphase as in the circuit.
-xring vdd 0 0 vctrl ifloor ck ring
+xref vdd 0 en vref iconv pbias iphase ready reference
+vconv iconv 0 0.07
+
+* amplifier with its output held
+* vctrl is held at the load diode voltage da of the sample, within a few mV of where the loop locks, and vsample
+* is swept until the amplifier's output current crosses zero.
+vin vsample_src 0 0.07
+rsample vsample_src vsample 10k
+xamp vdd 0 en 0 pbias vref vsample vctrl amplifier
+vout vctrl 0 0.2
+
+* The ring and phase generator are stopped so that the operating point is static. Their bias devices still
+* load pbias, iphase and vctrl as in the circuit.
+xring vdd 0 0 vctrl pbias ck ring
 xph vdd 0 0 iphase ck p1 p2 clk phases
 
-* The beta multiplier also has a zero-current solution, so the operating point is started near the biased one.
-.nodeset v(xref.vpg)={vdd-0.3} v(xref.vn)=0.1 v(xref.vc)={vdd-0.6}
+.nodeset v(pbias)={vdd-0.4} v(xref.vn)=0.1 v(xref.vc)={vdd-0.7} v(xref.k)={vdd}
 
 .control
 set num_threads=1
 save all @n.xref.xm2a.nsg13_lv_nmos[ids] @n.xref.xm2b.nsg13_lv_nmos[ids] @n.xref.xm2c.nsg13_lv_nmos[ids] @n.xref.xm2d.nsg13_lv_nmos[ids] @n.xref.xm2e.nsg13_lv_nmos[ids] @n.xref.xm2f.nsg13_lv_nmos[ids] @n.xref.xm2g.nsg13_lv_nmos[ids] @n.xref.xm2h.nsg13_lv_nmos[ids]
 
-* mirror ratio at the mean level of s
-* The first point only settles the sweep, because it can land on an unsettled solution of the start-up node.
-dc vconv 0.0 0.1 0.05
+* mirror ratio and the load diode voltage
+op
 let ir = @n.xref.xm2a.nsg13_lv_nmos[ids] + @n.xref.xm2b.nsg13_lv_nmos[ids] + @n.xref.xm2c.nsg13_lv_nmos[ids] + @n.xref.xm2d.nsg13_lv_nmos[ids] + @n.xref.xm2e.nsg13_lv_nmos[ids] + @n.xref.xm2f.nsg13_lv_nmos[ids] + @n.xref.xm2g.nsg13_lv_nmos[ids] + @n.xref.xm2h.nsg13_lv_nmos[ids]
-let ratio = i(vconv)/ir
+let mirror_error = i(vconv)/ir - 1
+let vref_v = v(vref)
+let da_v = v(xamp.da)
+set vref_s = "$&vref_v"
+set da_s = "$&da_v"
+set error_s = "$&mirror_error"
+let from = vref_v - 0.01
+let to = vref_v + 0.01
+set from_s = "$&from"
+set to_s = "$&to"
 
-* amplifier input at the lock level of vctrl
-* vctrl settled at 0.174 V in the typical lock run, so the offset is read where the output crosses that level.
-dc vsample 0.04 0.10 0.0002
-meas dc vsample_lock find v(vsample) when v(vctrl)=0.174
-meas dc vref_dc avg v(vref)
-let mirror_error = dc1.ratio[2] - 1
-let offset = vsample_lock - vref_dc
+* amplifier input offset with vctrl at da
+alter vout dc = $da_s
+dc vin $from_s $to_s 1e-5
+meas dc crossing when i(vout)=0
+let offset = crossing - $vref_s
 let offset_mv = 1000*offset
-let mirror_error_pct = 100*mirror_error
-let freq_error_pct = 100*(mirror_error - offset/vref_dc)
+let mirror_error_pct = 100*$error_s
+let freq_error_pct = 100*($error_s - offset/$vref_s)
 echo "mirror_error_pct = $&mirror_error_pct"
 echo "offset_mv = $&offset_mv"
 echo "freq_error_pct = $&freq_error_pct"
