@@ -1,6 +1,7 @@
 Wake-up timer hold droop of vsample at the lock frequency
 
 .include circuits/timer_core.spice
+.include circuits/timing_copy.spice
 
 * clock at 1/(RC) of the corner
 * The phases come from sources with 20 ns edges through 1 kOhm and a 200 ns gap. Their period is set from the
@@ -23,9 +24,9 @@ xring vdd 0 0 vamp pbias ck ring
 
 * copies of the timing resistor and capacitor
 vrc rc 0 pwl(0 0.07 1u 0.07 1.1u 0.09)
-xrc rc 0 0 timing_resistor
+xrc rc 0 0 timing_resistor_copy
 vcc cc 0 pwl(0 0 2u 0 3u 0.07)
-xcc cc 0 timing_capacitor
+xcc cc 0 timing_capacitor_copy
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 Wake-up timer lock from enable
 
 .include circuits/timer_core.spice
+.include circuits/timing_copy.spice
 .include circuits/wake_timer.spice
 .include build/logic/wake_logic_cosim.spice
 
@@ -27,9 +28,9 @@ cwake wake 0 50f
 * The resistor copy steps through five levels around vref so that it can be read at the level found in the run.
 * The capacitor copy is ramped from 0 V to 70 mV in 1 us, as the switched C swings in the circuit.
 vrc rc 0 pwl(0 0.04 40u 0.04 41u 0.06 80u 0.06 81u 0.08 120u 0.08 121u 0.10 160u 0.10 161u 0.12 200u 0.12)
-xrc rc 0 0 timing_resistor
+xrc rc 0 0 timing_resistor_copy
 vcc cc 0 pwl(0 0 300u 0 301u 0.07)
-xcc cc 0 timing_capacitor
+xcc cc 0 timing_capacitor_copy
 
 .control
 set num_threads=1

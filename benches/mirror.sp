@@ -1,12 +1,19 @@
 Wake-up timer iconv mirror ratio
 
 .include circuits/timer_core.spice
+.include circuits/timing_copy.spice
 
 * reference with its converter node held over the sawtooth range
 vsup vdd 0 {vdd}
 ren vdd en 10k
 xref vdd 0 en vref iconv pbias iphase ready reference
 vconv iconv 0 0.1
+
+* R-branch current
+* A copy of the timing resistor is held at vref by an ideal buffer of the bench, so its current is the R-branch
+* current without a probe into the reference.
+ecopy rcopy 0 vref 0 1
+xrcopy rcopy 0 0 timing_resistor_copy
 
 * real loads on the other copies
 xamp vdd 0 en 0 pbias vref vref vctrl amplifier
@@ -20,10 +27,10 @@ xph vdd 0 0 iphase ck p1 p2 clk phases
 
 .control
 set num_threads=1
-save all @n.xref.xm2a.nsg13_lv_nmos[ids] @n.xref.xm2b.nsg13_lv_nmos[ids] @n.xref.xm2c.nsg13_lv_nmos[ids] @n.xref.xm2d.nsg13_lv_nmos[ids] @n.xref.xm2e.nsg13_lv_nmos[ids] @n.xref.xm2f.nsg13_lv_nmos[ids] @n.xref.xm2g.nsg13_lv_nmos[ids] @n.xref.xm2h.nsg13_lv_nmos[ids]
+save all
 * The first point only settles the sweep, because it can land on an unsettled solution of the start-up node.
 dc vconv 0.0 0.2 0.01
-let ir = @n.xref.xm2a.nsg13_lv_nmos[ids] + @n.xref.xm2b.nsg13_lv_nmos[ids] + @n.xref.xm2c.nsg13_lv_nmos[ids] + @n.xref.xm2d.nsg13_lv_nmos[ids] + @n.xref.xm2e.nsg13_lv_nmos[ids] + @n.xref.xm2f.nsg13_lv_nmos[ids] + @n.xref.xm2g.nsg13_lv_nmos[ids] + @n.xref.xm2h.nsg13_lv_nmos[ids]
+let ir = abs(i(ecopy))
 let error = 100*(i(vconv)/ir - 1)
 let vds_diff = 1000*(v(xref.d5) - v(pbias))
 meas dc error_max max error from=0.02 to=0.2

@@ -1,11 +1,18 @@
 Wake-up timer mismatch from amplifier offset and mirror ratio
 
 .include circuits/timer_core.spice
+.include circuits/timing_copy.spice
 
 vsup vdd 0 {vdd}
 ren vdd en 10k
 xref vdd 0 en vref iconv pbias iphase ready reference
 vconv iconv 0 0.07
+
+* R-branch current
+* A copy of the timing resistor is held at vref by an ideal buffer of the bench, so its current is the R-branch
+* current without a probe into the reference.
+ecopy rcopy 0 vref 0 1
+xrcopy rcopy 0 0 timing_resistor_copy
 
 * amplifier with its output held
 * vctrl is held at the load diode voltage da of the sample, within a few mV of where the loop locks, and vsample
@@ -24,11 +31,11 @@ xph vdd 0 0 iphase ck p1 p2 clk phases
 
 .control
 set num_threads=1
-save all @n.xref.xm2a.nsg13_lv_nmos[ids] @n.xref.xm2b.nsg13_lv_nmos[ids] @n.xref.xm2c.nsg13_lv_nmos[ids] @n.xref.xm2d.nsg13_lv_nmos[ids] @n.xref.xm2e.nsg13_lv_nmos[ids] @n.xref.xm2f.nsg13_lv_nmos[ids] @n.xref.xm2g.nsg13_lv_nmos[ids] @n.xref.xm2h.nsg13_lv_nmos[ids]
+save all
 
 * mirror ratio and the load diode voltage
 op
-let ir = @n.xref.xm2a.nsg13_lv_nmos[ids] + @n.xref.xm2b.nsg13_lv_nmos[ids] + @n.xref.xm2c.nsg13_lv_nmos[ids] + @n.xref.xm2d.nsg13_lv_nmos[ids] + @n.xref.xm2e.nsg13_lv_nmos[ids] + @n.xref.xm2f.nsg13_lv_nmos[ids] + @n.xref.xm2g.nsg13_lv_nmos[ids] + @n.xref.xm2h.nsg13_lv_nmos[ids]
+let ir = abs(i(ecopy))
 let mirror_error = i(vconv)/ir - 1
 let vref_v = v(vref)
 let da_v = v(xamp.da)

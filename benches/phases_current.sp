@@ -25,8 +25,8 @@ cw_qn qn 0 2f
 cw_gclk gclk 0 5f
 
 * ring held near lock by a fixed control voltage
-* 0.3 V runs the ring near 100 kHz at the typical corner.
-vctrl vctrl_src 0 0.3
+* 0.46 V runs the ring near 100 kHz at the typical corner.
+vctrl vctrl_src 0 0.46
 rctrl vctrl_src vctrl 100k
 
 .control

@@ -1,6 +1,7 @@
 Wake-up timer ring floor and top against 1/(RC)
 
 .include circuits/timer_core.spice
+.include circuits/timing_copy.spice
 
 * ring with vctrl forced
 * The bench drives vctrl through 10 kOhm in place of the amplifier, so the ring runs at its floor with vctrl at vss
@@ -22,9 +23,9 @@ vamp vamp 0 0.2
 * copies of the timing resistor and capacitor
 * The resistor copy steps through four levels around vref, so that it can be read at the vref of the run.
 vrc rc 0 pwl(0 0.05 100u 0.05 101u 0.07 200u 0.07 201u 0.09 300u 0.09 301u 0.11)
-xrc rc 0 0 timing_resistor
+xrc rc 0 0 timing_resistor_copy
 vcc cc 0 pwl(0 0 1u 0.07)
-xcc cc 0 timing_capacitor
+xcc cc 0 timing_capacitor_copy
 
 .control
 set num_threads=1
