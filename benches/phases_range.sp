@@ -10,7 +10,7 @@ ven en_src 0 pwl(0 0 5u 0 5.005u {vdd})
 ren en_src en 1k
 
 * blocks with their estimated wire loads
-xref vdd 0 en vref s itail pbias iphase ready reference
+xref vdd 0 en vref s pbias iphase ready reference
 xconv vdd 0 en s p1 p2 vsample converter
 xring vdd 0 en vctrl pbias ck ring
 xph vdd 0 en iphase ck p1 p2 clk phases
@@ -20,8 +20,12 @@ cw_p2 p2 0 5f
 
 * clock load of the wake logic
 * The first counter stage toggles and the clock gate is held open, as in the synthesised logic.
-xcount q qn clk qn ready vdd 0 sg13g2_dfrbp_1
-xgate gclk clk ready vdd 0 sg13g2_lgcp_1
+xcount q qn clk qn run vdd 0 sg13g2_dfrbp_1
+xgate gclk clk run vdd 0 sg13g2_lgcp_1
+* Their reset and gate pins come from registers of the running logic, not from ready, so a source of
+* their own holds them high. Tied to ready, their pin charge kicked the reference's ready inverter at
+* each clock edge and the transient stopped on 'timestep too small' at a reference node.
+vrun run 0 {vdd}
 cw_clk clk 0 10f
 cw_q q 0 2f
 cw_qn qn 0 2f
@@ -38,7 +42,9 @@ set wr_vecnames
 save v(vdd) v(ck) v(p1) v(p2)
 
 * run the ring at its floor
-tran 20n 600u
+* A 5 ns step ceiling resolves the clock edges into the cells. With a 50 ns ceiling, trapezoidal
+* integration rings on the cell nodes every step and stops at the first fast clock edge.
+tran 20n 600u 0 5n
 let vdd = v(vdd)
 let ck = v(ck)
 let p1 = v(p1)
@@ -48,7 +54,9 @@ wrdata floor.dat vdd ck p1 p2
 * run the ring at its top
 let top = v(vdd)[0]
 alter vctl dc = $&top
-tran 20n 150u
+* A 5 ns step ceiling resolves the clock edges into the cells. With a 50 ns ceiling, trapezoidal
+* integration rings on the cell nodes every step and stops at the first fast clock edge.
+tran 20n 150u 0 5n
 let vdd = v(vdd)
 let ck = v(ck)
 let p1 = v(p1)

@@ -1,90 +1,103 @@
 * Non-overlapping phase generator
+* The ring node ck is sharpened by a starved inverter and one regenerative stage into a clock with fast edges.
+* A cross-coupled NOR latch of p1 and p2 follows it. Each phase falls at once on its clock edge, and rises only
+* through a starved pull-up once the other phase is low, so the non-overlap gap is the time the starved current
+* takes to lift the phase node. Every gate whose input ramps slowly is starved from iphase.
 
 .subckt phases vdd vss en iphase ck p1 p2 clk
 
-* enable inverter, minimum devices for a static logic level
-xeni enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
-xenp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* enable inverter
+* Minimum devices: en is a static level.
+xeni enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
+xenp enb en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 
-* starving bias, unit 2/2 PMOS and 1/2 NMOS as in the ring
-xbp iphase iphase vdd vdd sg13_lv_pmos w=2u l=2u
-xbp2 vbn iphase vdd vdd sg13_lv_pmos w=2u l=2u
-xbn vbn vbn vss vss sg13_lv_nmos w=1u l=2u
+* starving bias
+* iphase, one unit of the reference current, feeds the NMOS unit diode xbn. A copy of two NMOS units in series
+* (half a unit) feeds a PMOS diode of two PMOS units in series, so that one PMOS unit on rb carries one unit.
+* Fractions come from whole units in series, since a narrow NMOS copies up to twice its share at ff and 70 C.
+xbn iphase iphase vss vss sg13_lv_nmos w=0.3u l=2u
+xbr1 rb iphase br vss sg13_lv_nmos w=0.3u l=2u
+xbr2 br iphase vss vss sg13_lv_nmos w=0.3u l=2u
+xbp1 rb rb pb vdd sg13_lv_pmos w=0.5u l=2u
+xbp2 pb rb vdd vdd sg13_lv_pmos w=0.5u l=2u
 
+* sharpening stage
+* The ring node ramps over about 1 us. Twelve units on each side give sc an edge some ten times faster than ck,
+* and limit the crowbar current while ck crosses the threshold. Twelve is near the least sum of this stage's
+* crowbar and that of the regenerative stage, which grows as sc slows.
+xsp sc ck ts vdd sg13_lv_pmos w=0.3u l=0.13u
+xsn sc ck us vss sg13_lv_nmos w=0.3u l=0.13u
+xts1 ts rb vdd vdd sg13_lv_pmos w=0.5u l=2u
+xts2 ts rb vdd vdd sg13_lv_pmos w=0.5u l=2u
+xts3 ts rb vdd vdd sg13_lv_pmos w=0.5u l=2u
+xts4 ts rb vdd vdd sg13_lv_pmos w=0.5u l=2u
+xts5 ts rb vdd vdd sg13_lv_pmos w=0.5u l=2u
+xts6 ts rb vdd vdd sg13_lv_pmos w=0.5u l=2u
+xts7 ts rb vdd vdd sg13_lv_pmos w=0.5u l=2u
+xts8 ts rb vdd vdd sg13_lv_pmos w=0.5u l=2u
+xts9 ts rb vdd vdd sg13_lv_pmos w=0.5u l=2u
+xts10 ts rb vdd vdd sg13_lv_pmos w=0.5u l=2u
+xts11 ts rb vdd vdd sg13_lv_pmos w=0.5u l=2u
+xts12 ts rb vdd vdd sg13_lv_pmos w=0.5u l=2u
+xus1 us iphase vss vss sg13_lv_nmos w=0.3u l=2u
+xus2 us iphase vss vss sg13_lv_nmos w=0.3u l=2u
+xus3 us iphase vss vss sg13_lv_nmos w=0.3u l=2u
+xus4 us iphase vss vss sg13_lv_nmos w=0.3u l=2u
+xus5 us iphase vss vss sg13_lv_nmos w=0.3u l=2u
+xus6 us iphase vss vss sg13_lv_nmos w=0.3u l=2u
+xus7 us iphase vss vss sg13_lv_nmos w=0.3u l=2u
+xus8 us iphase vss vss sg13_lv_nmos w=0.3u l=2u
+xus9 us iphase vss vss sg13_lv_nmos w=0.3u l=2u
+xus10 us iphase vss vss sg13_lv_nmos w=0.3u l=2u
+xus11 us iphase vss vss sg13_lv_nmos w=0.3u l=2u
+xus12 us iphase vss vss sg13_lv_nmos w=0.3u l=2u
+* While en is low the bias is off and sc would float; this pull-up holds sc high, so clk stays low.
+xse sc en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 
-* starved input inverter on the ring node
-xi0t t0 iphase vdd vdd sg13_lv_pmos w=2u l=2u
-xi0p a ck t0 vdd sg13_lv_pmos w=0.3u l=0.13u
-xi0n a ck b0 vss sg13_lv_nmos w=0.3u l=0.13u
-xi0b b0 vbn vss vss sg13_lv_nmos w=1u l=2u
-xi0e a enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+* regenerative stage
+* Narrow and 3 um long: its crowbar current while sc ramps stays under a few hundred nA for a few tens of ns,
+* and it still drives the small gates of the clock driver in a few ns.
+xrp sd sc vdd vdd sg13_lv_pmos w=0.15u l=3u
+xrn sd sc vss vss sg13_lv_nmos w=0.15u l=3u
 
-* sharpening stage with a starved keeper
-* xr1 is starved at ten units, so b slews ten times faster than a. The keeper on a is starved at a third of a
-* unit and flips with b, which gives the input hysteresis so that the slow ramp on a crosses the threshold once.
-* A capacitive kick from c onto a snapped faster but stopped the transient solver at the snap.
-xr1t tr1 iphase vdd vdd sg13_lv_pmos w=20u l=2u
-xr1p b a tr1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xr1n b a br1 vss sg13_lv_nmos w=0.3u l=0.13u
-xr1b br1 vbn vss vss sg13_lv_nmos w=10u l=2u
-xkt tk iphase vdd vdd sg13_lv_pmos w=0.6u l=2u
-xkp a b tk vdd sg13_lv_pmos w=0.15u l=0.13u
-xkn a b bk vss sg13_lv_nmos w=0.15u l=0.13u
-xkb bk vbn vss vss sg13_lv_nmos w=0.3u l=2u
+* clock driver
+* Minimum inverters: cb drives the latch and the clock inverter, clk the clock pins of the wake logic (about
+* 20 fF) with edges near 1 ns. The PMOS is twice as wide for equal edges.
+xcbp cb sd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xcbn cb sd vss vss sg13_lv_nmos w=0.15u l=0.13u
+xclp clk cb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xcln clk cb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* second stage, long devices to limit its crowbar current on the b ramp
-xr2p c b vdd vdd sg13_lv_pmos w=0.15u l=2u
-xr2n c b vss vss sg13_lv_nmos w=0.15u l=2u
+* phase latch, p1 = nor(clk, p2, enb)
+* The pull-downs are minimum devices, so p1 falls within ns of the clock edge. The pull-up is a stack of
+* minimum devices ending in three parallel strings of two PMOS units: one and a half units lift p1 slowly
+* once p2 is low, which gives a gap of some 50 ns at ff and 70 C and some 100 ns at typical, while p1 still
+* reaches vdd/2 within a sixth of the ring's top period.
+xq1pe q1m1 enb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xq1pa q1m2 clk q1m1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xq1pb q1m3 p2 q1m2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xq1s1a q1t1 rb q1m3 vdd sg13_lv_pmos w=0.5u l=2u
+xq1s1b p1 rb q1t1 vdd sg13_lv_pmos w=0.5u l=2u
+xq1s2a q1t2 rb q1m3 vdd sg13_lv_pmos w=0.5u l=2u
+xq1s2b p1 rb q1t2 vdd sg13_lv_pmos w=0.5u l=2u
+xq1s3a q1t3 rb q1m3 vdd sg13_lv_pmos w=0.5u l=2u
+xq1s3b p1 rb q1t3 vdd sg13_lv_pmos w=0.5u l=2u
+xq1na p1 clk vss vss sg13_lv_nmos w=0.15u l=0.13u
+xq1nb p1 p2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xq1nc p1 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* clock driver into the standard cells
-* Minimum devices give edges near 0.5 ns into the 18 fF of clock pins, inside the 2.5 ns table range.
-xd1p cb c vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd1n cb c vss vss sg13_lv_nmos w=0.15u l=0.13u
-xd2p clk cb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd2n clk cb vss vss sg13_lv_nmos w=0.15u l=0.13u
-
-* starved inverse of a for the latch
-xi1t t1 iphase vdd vdd sg13_lv_pmos w=2u l=2u
-xi1p ab a t1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xi1n ab a b1 vss sg13_lv_nmos w=0.3u l=0.13u
-xi1b b1 vbn vss vss sg13_lv_nmos w=1u l=2u
-
-* NOR latch, starved with unit devices like every gate on a ramp
-* n1 = NOR(ab, p2), n2 = NOR(a, p1)
-xn1t tn1 iphase vdd vdd sg13_lv_pmos w=2u l=2u
-xn1pa mn1 ab tn1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xn1pb n1 p2 mn1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xn1na n1 ab bn1 vss sg13_lv_nmos w=0.3u l=0.13u
-xn1nb n1 p2 bn1 vss sg13_lv_nmos w=0.3u l=0.13u
-xn1b bn1 vbn vss vss sg13_lv_nmos w=1u l=2u
-xn2t tn2 iphase vdd vdd sg13_lv_pmos w=2u l=2u
-xn2pa mn2 a tn2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xn2pb n2 p1 mn2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xn2na n2 a bn2 vss sg13_lv_nmos w=0.3u l=0.13u
-xn2nb n2 p1 bn2 vss sg13_lv_nmos w=0.3u l=0.13u
-xn2b bn2 vbn vss vss sg13_lv_nmos w=1u l=2u
-
-* phase drivers, two starved inverters each
-* They form the feedback delay of the latch, which sets the non-overlap gap.
-xa1t ta1 iphase vdd vdd sg13_lv_pmos w=2u l=2u
-xa1p m1 n1 ta1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xa1n m1 n1 ba1 vss sg13_lv_nmos w=0.3u l=0.13u
-xa1b ba1 vbn vss vss sg13_lv_nmos w=1u l=2u
-xa2t ta2 iphase vdd vdd sg13_lv_pmos w=2u l=2u
-xa2p p1 m1 ta2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xa2n p1 m1 ba2 vss sg13_lv_nmos w=0.3u l=0.13u
-xa2b ba2 vbn vss vss sg13_lv_nmos w=1u l=2u
-xb1t tb1 iphase vdd vdd sg13_lv_pmos w=2u l=2u
-xb1p m2 n2 tb1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xb1n m2 n2 bb1 vss sg13_lv_nmos w=0.3u l=0.13u
-xb1b bb1 vbn vss vss sg13_lv_nmos w=1u l=2u
-xb2t tb2 iphase vdd vdd sg13_lv_pmos w=2u l=2u
-xb2p p2 m2 tb2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xb2n p2 m2 bb2 vss sg13_lv_nmos w=0.3u l=0.13u
-xb2b bb2 vbn vss vss sg13_lv_nmos w=1u l=2u
-
-* hold both phases low while disabled
-xp1e p1 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
-xp2e p2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+* phase latch, p2 = nor(cb, p1, enb), sized as p1
+xq2pe q2m1 enb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xq2pa q2m2 cb q2m1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xq2pb q2m3 p1 q2m2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xq2s1a q2t1 rb q2m3 vdd sg13_lv_pmos w=0.5u l=2u
+xq2s1b p2 rb q2t1 vdd sg13_lv_pmos w=0.5u l=2u
+xq2s2a q2t2 rb q2m3 vdd sg13_lv_pmos w=0.5u l=2u
+xq2s2b p2 rb q2t2 vdd sg13_lv_pmos w=0.5u l=2u
+xq2s3a q2t3 rb q2m3 vdd sg13_lv_pmos w=0.5u l=2u
+xq2s3b p2 rb q2t3 vdd sg13_lv_pmos w=0.5u l=2u
+xq2na p2 cb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xq2nb p2 p1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xq2nc p2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 .ends phases
