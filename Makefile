@@ -8,6 +8,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 all: synth cosim
 
 include mk/logic.mk
+include mk/layout.mk
 
 # Lock the whole circuit at the typical corner and print its main figures
 lock: all

@@ -46,7 +46,7 @@ while step <= 2
   meas dc crossing when i(vout)=0
   let offset = 1000*(crossing - $vref_s)
   echo "level $&op1.level offset_mv $&offset"
-  let worse = abs(offset) > abs($worst)
+  let worse = abs(offset) gt abs($worst)
   if worse
     set worst = "$&offset"
   end
