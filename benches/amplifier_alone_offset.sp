@@ -8,9 +8,25 @@ vref vref 0 0.07
 vin vsample 0 0.07
 xamp vdd 0 en preset pbias vref vsample vctrl amplifier
 
-* pbias from one reference unit
-xbias pbias pbias vdd vdd sg13_lv_pmos w=1u l=32u
+* pbias from the four units of the R branch at its typical current
+xbias1 pbias pbias vdd vdd sg13_lv_pmos w=1u l=32u
+xbias2 pbias pbias vdd vdd sg13_lv_pmos w=1u l=32u
+xbias3 pbias pbias vdd vdd sg13_lv_pmos w=1u l=32u
+xbias4 pbias pbias vdd vdd sg13_lv_pmos w=1u l=32u
 ibias pbias 0 16n
+
+* ring control stack on vctrl
+* Its gates draw leakage from vctrl at 70 C, as the load gates draw it from da, so the stack is part of the
+* amplifier's load in the timer.
+vpc pc 0 0.8
+xctl1 pc vctrl c1 0 sg13_lv_nmos w=0.5u l=20u
+xctl2 c1 vctrl c2 0 sg13_lv_nmos w=0.5u l=20u
+xctl3 c2 vctrl c3 0 sg13_lv_nmos w=0.5u l=20u
+xctl4 c3 vctrl c4 0 sg13_lv_nmos w=0.5u l=20u
+xctl5 c4 vctrl c5 0 sg13_lv_nmos w=0.5u l=20u
+xctl6 c5 vctrl c6 0 sg13_lv_nmos w=0.5u l=20u
+xctl7 c6 vctrl c7 0 sg13_lv_nmos w=0.5u l=20u
+xctl8 c7 vctrl 0 0 sg13_lv_nmos w=0.5u l=20u
 
 .control
 set num_threads=1
