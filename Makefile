@@ -20,7 +20,7 @@ unit-test: all
 	tclsh tests/run_tests.tcl
 
 # Run every sign-off configuration
-signoff: all
+signoff: all layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

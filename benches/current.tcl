@@ -75,27 +75,35 @@ set deck [open $run/lock_core.sp w]
 puts $deck [bench_top "Wake-up timer lock before the current window" $root/build/logic/wake_logic_cosim.spice \
     "pwl(0 0 5u 0 5.005u {vdd})"]
 puts $deck ".control
-tran 50n 1.2m
+tran 50n 1.2m 0 10n
 wrnodev core_state.ic
 .endc
 .end"
 close $deck
 run_ngspice lock_core.sp lock_core.log
 
-# Keep the analog core nodes only
+# Keep every node of the timer outside the logic
+# The ports of the core (vctrl, p1, p2, ck, clk, vref, ready, preset) are carried too. Left out, they restart
+# from the operating point and pull the loop off lock at the start of the window.
 set handle [open $run/core_state.ic]
 set state {}
 foreach line [split [read $handle] \n] {
-    if {[regexp {^\.ic v\(xdut\.xcore\.[^)]*\) = } $line]} {
+    if {[regexp {^\.ic v\(xdut\.[^)]*\) = } $line] && ![regexp {^\.ic v\(xdut\.xlogic\.} $line]} {
         lappend state $line
     }
 }
 close $handle
 if {[llength $state] < 50} {
-    puts stderr "current: only [llength $state] core nodes in core_state.ic"
+    puts stderr "current: only [llength $state] timer nodes in core_state.ic"
     exit 1
 }
-puts "current: [llength $state] core nodes carried over"
+foreach port {vctrl p1 p2 ck clk vref ready preset} {
+    if {[lsearch -glob $state ".ic v(xdut.$port) = *"] < 0} {
+        puts stderr "current: port $port is not in core_state.ic"
+        exit 1
+    }
+}
+puts "current: [llength $state] timer nodes carried over"
 
 # Set the registers that the locked state fixes
 # The co-simulated logic leaves no transistor state, and from a free operating point the reset synchroniser
@@ -126,7 +134,8 @@ puts $deck ".include $root/build/logic/wake_logic.spice"
 puts $deck [join $state \n]
 puts $deck ".control
 save v(vdd) v(xdut.clk) i(vsup)
-tran 50n 140u
+* A 5 ns step ceiling resolves the clock edges into the cell pins, which a 50 ns ceiling crossed in one step.
+tran 50n 140u 0 5n
 set wr_singlescale
 set wr_vecnames
 let vdd = v(vdd)

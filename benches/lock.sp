@@ -34,10 +34,11 @@ xcc cc 0 timing_capacitor_copy
 
 .control
 set num_threads=1
-* A 20 ns step ceiling let the fast corner run to its stop, where 50 ns stopped on 'timestep too small'.
 save v(vdd) v(en) v(xdut.clk) v(xdut.p1) v(xdut.p2) v(xdut.vref) v(wake) v(xdut.preset) v(xdut.ready) i(vrc) i(vcc)
 save v(xdut.vctrl) v(xdut.xcore.xamplifier.da) v(xdut.xcore.vsample) v(xdut.xcore.s)
-tran 20n 1.5m
+* A 5 ns step ceiling resolves the snap of the phase generator's regenerative stage. With 20 ns the solver
+* stopped on 'timestep too small' at a snap at fast (84 us) and at typical (1.3 ms).
+tran 20n 1.5m 0 5n
 
 * resistor at each level, then at the vref of the run
 meas tran i040 avg i(vrc) from=20u to=40u

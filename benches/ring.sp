@@ -32,7 +32,8 @@ set num_threads=1
 save v(vdd) v(ck) v(vref) i(vrc) i(vcc)
 
 * floor with vctrl at vss
-tran 50n 500u
+* A 10 ns step ceiling, because the 50 ns ceiling stopped on 'timestep too small' at 432 us at fast.
+tran 50n 500u 0 10n
 meas tran vref_v avg v(vref) from=400u to=500u
 meas tran vdd_v avg v(vdd) from=400u to=500u
 let half = vdd_v/2

@@ -27,7 +27,8 @@ cwake wake 0 50f
 .control
 set num_threads=1
 save v(vdd) v(xdut.clk)
-tran 50n 2.2m
+* A 10 ns step ceiling, because the 50 ns ceiling stopped on 'timestep too small' at 431 us.
+tran 50n 2.2m 0 10n
 echo "t_nom = 1.0e-3" > supply.par
 echo "t_low = 1.6e-3" >> supply.par
 echo "t_high = 2.2e-3" >> supply.par
