@@ -108,7 +108,7 @@ Second review
      - With the pins steady before enable, the two-sample rule refuses the word at the first period start, so
        the first pulse and period run on the reset value.
      - medium
-     - The pins are sampled every 64 cycles during the hold-off, and the last agreeing word is loaded before
+     - The pins are sampled every 128 cycles during the hold-off, and the last agreeing word is loaded before
        the logic arms.
      - RTL testbench in tests/logic (first pulse at period_sel 10 and width_sel 8, and two other settings)
    * - S2
@@ -127,3 +127,86 @@ Second review
        of the same ports. The lock bench prints the preset release time and the highest wake level before the
        hold-off ends.
      - lock bench (preset_release and wake_idle rows), within their bounds at typical and fast, no value at slow
+
+Review of the first cut
+-----------------------
+
+The first cut's netlists and waveforms were reviewed after it locked at the typical corner. The last column
+names the row and the sign-off run of this revision (``signoff run signoff/timer.toml``, 20:11 to 20:31) that
+covers each case, and whether it passed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R13
+     - At fast the loop locked 10.4% high. vctrl settled at 48 mV with the amplifier's output NMOS in triode,
+       where the amplifier balances with vsample 9.5 mV under vref.
+     - high
+     - The ring's control device is a stack of eight long NMOS with a bounded current, so vctrl locks near
+       the load diode voltage of the amplifier at every corner.
+     - vctrl_band: +9.5 mV at typical, +12.3 mV at slow, no value at fast (solver stop at 813 us).
+       amplifier_offset: -0.406 mV at fast, missed by 6 uV
+   * - R14
+     - The ring floor sink, a 0.3 um device, carried 23% of iconv at fast, so the floor sat at 0.89 of lock.
+     - high
+     - The floor is three PMOS units in series on the reference bias. Every fraction of a unit is built from
+       whole units.
+     - ring_floor: 0.17 at typical, 0.20 at slow, no value at fast (solver stop)
+   * - R15
+     - At slow the phase generator lost p2 once the loop overshot, C was never discharged and the ring ran
+       away until the solver stopped at 956 us.
+     - high
+     - The control current is bounded by reference units (top 1.75 to 2.06 times lock), and the phase
+       generator is redrawn as a sharpener, one regenerative stage and a NOR latch that works to the top.
+     - lock at slow: runs to 1.5 ms and locks at -0.48%, missed_phases 0. phases_range met at typical and
+       fast, no value at slow (failed operating point). ring_top 1.75 and 2.06, no value at fast
+   * - R16
+     - vsample drooped about 1.8 mV between samples at 70 C.
+     - medium
+     - Single hold switch into a larger C_H2 of 0.14 pF.
+     - hold_droop: 0.09% to 0.21%, met at every corner
+   * - R17
+     - The analog core drew 101.5 nA, the logic about 50 nA by Liberty and the phase generator 35 nA, and the
+       current bench gave no value.
+     - high
+     - Logic cut to 109 cells (about 30 nA by Liberty). Phase generator redrawn around one regenerative
+       stage.
+     - phases_current 24.4 nA at typical, met. supply_current: no value, the window stops at 4.1 us (pending)
+   * - R18
+     - The planted start-up fault started by leakage after the 160 us record, so it gave no value.
+     - medium
+     - The startup record runs 400 us.
+     - Caught at typical (176 us) in an earlier run. In this run startup_time has no value at typical and
+       slow (solver stop), so the fault stays pending
+   * - R19
+     - A ck-to-phase delay under a tenth of the top period at slow would have cost 50 nA to 85 nA of bias.
+     - high
+     - A quarter of the top period is enough. The speed comes from twelve starving units in the sharpener.
+     - phases_delay: 0.16 at typical, 0.15 at fast, no value at slow
+   * - R20
+     - The current budget was stale.
+     - medium
+     - Budget restated in the plan.
+     - supply_current_stretch, no value yet
+   * - R21
+     - At slow, preset charged C_L from the tail alone and the slew it was meant to save came back.
+     - medium
+     - A switched copy of several reference units feeds the replica while preset is high.
+     - lock at slow: preset released at 155 us and locked at 536 us, lock_time met there
+   * - R22
+     - A droop bound of 0.1% of vref allowed only about 3 pA of leakage.
+     - low
+     - 0.3% of vref.
+     - hold_droop, met at every corner
+   * - R23
+     - The current bench's window stopped at 9.3 us and carried only the core's internal nodes.
+     - high
+     - The window carries every timer node with the ports, uses a 5 ns step ceiling, and the regenerative
+       stage is redrawn.
+     - supply_current: the window now stops at 4.1 us at the logic's preset output. Not passed

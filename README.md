@@ -11,8 +11,8 @@ en ──► every block
 
 reference ─iconv─► converter ─vsample─► amplifier ─vctrl─► ring ─ck─► phases ─clk─► wake_logic ─► wake
  │ vref ───────────────────────────────► ▲  ▲               ▲           │  ▲          │  ▲
- │ itail ────────────────────────────────┘  └──── preset ───┼───────────┼──┼──────────┘  │
- │ ifloor ──────────────────────────────────────────────────┘           │  │             │
+ │ pbias ────────────────────────────────┘  └──── preset ───┼───────────┼──┼──────────┘  │
+ │ pbias ───────────────────────────────────────────────────┘           │  │             │
  │ iphase ──────────────────────────────────────────────────────────────┼──┘             │
  └ ready ───────────────────────────────────────────────────────────────┼────────────────┘
                    converter ◄────────────── p1, p2 ────────────────────┘
@@ -26,11 +26,11 @@ hold, so the amplifier sees the voltage at which C left node s and not the sawto
 
 | Block | File | Contents |
 |---|---|---|
-| reference | circuits/reference.spice | Beta multiplier with K = 8 on a 5 MOhm rhigh, PMOS mirror with cascoded copies, start-up injector into vn, ready detector |
-| converter | circuits/converter.spice | Switched C of 2 pF, C_H of 0.6 pF on node s, ping-pong hold of 0.6 pF and 0.1 pF |
-| amplifier | circuits/amplifier.spice | Five-transistor PMOS-input amplifier, C_L of 7.8 pF, preset to a replica of the ring control device |
-| ring | circuits/ring.spice | 13 current-starved stages, one a NAND with en, floor current plus control current |
-| phases | circuits/phases.spice | Starved input stage, sharpening stage with a starved keeper, clock driver, starved NOR latch and phase drivers |
+| reference | circuits/reference.spice, layout/reference.tcl | Beta multiplier with K = 8 on a 5 MOhm rhigh, common-centroid PMOS mirror of 1 um by 32 um units with cascoded copies, gate-current compensation of the iconv copy, start-up injector into vn, ready detector. Drawn |
+| converter | circuits/converter.spice, layout/converter.tcl | Switched C of 2 pF, C_H of 0.6 pF on node s, ping-pong hold of 0.6 pF and 0.14 pF, NMOS switches. Drawn |
+| amplifier | circuits/amplifier.spice, layout/amplifier.tcl | Five-transistor PMOS-input amplifier with a tail of two reference units, C_L of 7.8 pF, preset to a replica of the ring control stack fed by a switched copy. Drawn |
+| ring | circuits/ring.spice, layout/ring.tcl | 13 current-starved stages, one a NAND with en. Floor of a twelfth of the reference current, control current bounded by reference units, so the top frequency is bounded. Drawn |
+| phases | circuits/phases.spice, layout/phases.tcl | Starved sharpener, one regenerative stage, clock driver, cross-coupled NOR latch whose phases rise through starved pull-ups. Drawn |
 | timer_core | circuits/timer_core.spice | The five blocks wired, with estimated wire loads |
 | wake_timer | circuits/wake_timer.spice | timer_core and the synthesised wake logic |
 | wake_logic | rtl/wake_logic.sv | Reset synchroniser, 512-cycle hold-off, divider with gated stages, pin sampling |
@@ -45,39 +45,54 @@ hold, so the amplifier sees the voltage at which C left node s and not the sawto
 | width_sel3..0 | input | Pulse of 2^width_sel cycles, clamped to half the period |
 | wake | output | Periodic wake pulse. The first pulse comes 512 cycles after the logic leaves reset |
 
-The pins are sampled every 64 cycles during the hold-off and at each period start after it. A new word is used
+The pins are sampled every 128 cycles during the hold-off and at each period start after it. A new word is used
 only after two successive samples agree.
 
 ## Results
 
-The figures below are from the `signoff run signoff/timer.toml` that `make check` made in a clean clone of
-this revision (build/signoff/timer/spec/table.md). All of them are on the schematics with estimated wire
-loads, because no block is drawn yet.
+The figures below are from `signoff run signoff/timer.toml` on this revision (20:11 to 20:31, build/signoff/timer)
+and from the sign-off run of each block's own configuration. The timer's figures are on the schematics with
+estimated wire loads. The block figures marked extracted come from each drawn block alone.
 
 | Row | Figure | Limit | State |
 |---|---|---|---|
-| freq_typ, locked frequency error at typical | +0.55% (100.57 kHz against 1/(RC) of 100.02 kHz) | ±3% | met |
-| freq_corners | +10.44% at fast (180.7 kHz against 163.6 kHz), no value at slow | ±3% | pending |
-| lock_time | 349 us at typical, 143 us at fast, no value at slow | 1000 us | pending |
-| gap | 357 ns at typical, 323 ns at fast, no value at slow | 20 ns min | pending |
+| freq_typ, locked frequency error at typical | -0.39% (99.62 kHz against 1/(RC) of 100.02 kHz) | ±3% | met |
+| freq_corners | -0.48% at slow; no value at fast (solver stop at 813 us, locked near 161.6 kHz against 163.6 kHz) | ±3% | pending |
+| lock_time | 420 us at typical, 536 us at slow, no value at fast | 1000 us | pending |
+| gap | 106 ns at typical, 182 ns at slow, no value at fast | 20 ns min | pending |
 | supply_shift | -0.11% | ±1% | met |
-| mismatch, 3 sigma of 50 samples | -6.99% to +5.87% | ±8% | met |
-| startup_time | 3.5 us to 11.9 us | 100 us | met |
-| startup_off | 0.30 nA at most (fast) | 1 nA | met |
-| supply_current | no value | 250 nA (stretch 120 nA) | pending |
-| mirror_ratio, every corner at 1.08 V, 1.2 V and 1.32 V | -0.05% to +0.23% | ±0.5% | met |
-| mirror_cascode | -0.63 mV at most | ±50 mV | met |
-| phases_current | 35.4 nA at typical in a `signoff sim` run, no value at slow and fast | 25 nA | pending |
-| preset_release, wake_idle | 74 us and 0 V at typical, 18 us and 0 V at fast, no value at slow | 1 us to 300 us, 0.12 V | pending |
+| mismatch, 3 sigma of 50 samples | -3.65% to +3.24% | ±8% (budget line ±4%) | met |
+| startup_time, startup_off | 47 us and 0.29 nA at fast, no value at typical and slow (solver stop) | 100 us, 1 nA | pending |
+| supply_current | no value (the window with the logic on transistors stops at 4.1 us) | 250 nA (stretch 120 nA) | pending |
+| mirror_ratio, every corner at 1.08 V, 1.2 V and 1.32 V | -0.25% to -0.03% | ±0.5% | met |
+| mirror_cascode | -0.61 mV at most | ±50 mV | met |
+| phases_current | 24.4 nA at typical, no value at slow and fast | 25 nA | pending |
+| preset_release, wake_idle | 72 us and 0 V at typical, 155 us and 0 V at slow, no value at fast | 1 us to 300 us, 0.12 V | pending |
+| ring_floor, ring_top | 0.17 and 1.75 at typical, 0.20 and 2.06 at slow, no value at fast | 0.5 max, 1.5 to 2.5 | pending |
+| phases_range (missed, gap, delay) | 0, 103 ns, 0.16 at typical; 0, 58 ns, 0.15 at fast; no value at slow | 0, 20 ns, 0.25 | pending |
+| amplifier_offset | -0.19 mV at typical, -0.10 mV at slow, -0.41 mV at fast | ±0.4 mV | pending |
+| vctrl_band | +9.5 mV at typical, +12.3 mV at slow, no value at fast | ±15 mV | pending |
+| hold_droop | 0.09% to 0.21% | 0.3% | met |
+| reference, extracted: iconv ratio | within ±1% at every corner | ±1% | met |
+| converter, extracted: C_H parasitic on node s | 0.41% to 0.51% of C | 0.8% | met |
+| converter, extracted: transfer | -3.6% at fast, -1.2% at typical and slow | ±2% | pending |
+| amplifier, extracted: offset at the load diode level | -0.17 mV to -0.04 mV | ±0.4 mV | met |
+| ring, extracted: top to floor ratio | 5.5 to 10.3 | 3 min | met |
+| phases, extracted: missed, gap | 0, 177 ns to 382 ns | 0, 20 ns | met |
 
-The rows of the loop model, the logic testbench, the flow and the extracted layout have no bench yet. Every
-open row and every part not built yet is listed with its reason in signoff/pending.
+Every block passes DRC, LVS and extraction in its own configuration, with zero LU.b and wide-line spacing
+violations from the project's rule scripts. A planted layout fault (iconv copies wired as R-branch diodes) is
+caught by LVS. The extracted ring runs at about half of its schematic frequency, because its node wiring
+(3 fF to 5 fF) exceeds its MIM, so freq_extracted is not run yet. The rows of the loop model, the logic
+testbench and the flow have no bench yet. Every open row and every part not built yet is listed with its
+reason in signoff/pending.
 
 ## Tools
 
 The project needs the `signoff` command, which judges every row of the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Yosys with read_slang,
-Icarus Verilog, Tcl 8.6 with tcllib, Python 3 and the IHP SG13G2 PDK under $PDK_ROOT.
+Icarus Verilog, Magic, KLayout's Python module in $PYTHON_EXE, Tcl 8.6 with tcllib, Python 3 and the IHP
+SG13G2 PDK under $PDK_ROOT.
 
 ## Use
 
