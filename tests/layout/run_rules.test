@@ -36,14 +36,26 @@ proc netlist {args} {
 # Run the rule bench with an environment and return its exit code, figures and messages
 proc run_rules {gds environment} {
     global env
-    set saved [array get env]
-    foreach name {SIGNOFF_NETLIST PYTHON_EXE} {
+    set names {SIGNOFF_NETLIST PYTHON_EXE}
+    foreach name $names {
+        if {[info exists env($name)]} {
+            set saved($name) $env($name)
+        }
         unset -nocomplain env($name)
     }
-    array set env $environment
+    foreach {name value} $environment {
+        set env($name) $value
+    }
     set status [catch {exec [info nameofexecutable] [file join scripts layout run_rules.tcl] $gds 2>@1} output options]
-    array unset env
-    array set env $saved
+
+    # Restore the two variables one by one
+    # Unsetting the whole env array left them in the environment of the next child.
+    foreach name $names {
+        unset -nocomplain env($name)
+        if {[info exists saved($name)]} {
+            set env($name) $saved($name)
+        }
+    }
     set code 0
     if {$status} {
         set code [lindex [dict get $options -errorcode] 2]
