@@ -22,3 +22,18 @@ at fast the solver stopped during the start-up kick near 8 us. Gear integration 
 setting of the lock bench, but the slow corner still stops at 956 us. This stays open.
 
 The figures in this note come from ngspice runs of the schematic made while designing, not from the sign-off run.
+
+## Stops with the redrawn phase generator
+
+With the redrawn phase generator, pure trapezoidal integration rang from step to step on the nodes that its
+minimum gates hold at a rail (p1 alternated by 0.2 mV, the supply current by 4 uA). The sign-off options now
+set xmu = 0.4, which damps that ringing. The lock run still stopped at the snap of the regenerative stage,
+at 84 us at fast and at 1.3 ms at typical. The same deck with the co-simulated logic replaced by a preset
+source ran past the stop, so the event bridge takes part in it. A band of 40% to 60% of the supply in the
+analog-to-digital bridge and a 5 ns step ceiling let the typical and slow corners run to 1.5 ms, at about
+19 minutes a corner. At fast the run still stops at 813 us, with the loop locked. With xmu = 0.4 the ring
+bench at fast, the startup bench at typical and slow and the phases_range bench at slow stop too, while
+they ran to their end before. These stay pending.
+
+The figures in this section come from ngspice runs of copies of the sign-off decks and from the sign-off run
+of this revision.
