@@ -38,6 +38,14 @@ xld2b lb1 da lb2 vss sg13_lv_nmos w=1u l=40u
 xld2c lb2 da lb3 vss sg13_lv_nmos w=1u l=40u
 xld2d lb3 da vss vss sg13_lv_nmos w=1u l=40u
 
+* gate current balance
+* The load gates draw their gate current from da, about 130 pA at the fast corner, while the ring's control
+* device draws less from vctrl, which lowered the offset to -0.41 mV there. This PMOS, gate on da and the rest
+* on vdd, returns hole tunnelling current into da: about 30 pA at ff and 70 C, 6 pA at typical and 1 pA at
+* slow, in step with the load gate current over the corners because both follow the oxide. 0.15 um2 sets
+* the fast corner's offset band about zero, and a gate on da adds nothing to the output conductance at vctrl.
+xgi vdd da vdd vdd sg13_lv_pmos w=0.15u l=1u
+
 * loop capacitor C_L of 7.8 pF
 xcl vctrl vss cap_cmim w=72u l=72u
 

@@ -243,6 +243,18 @@ foreach {name x size drain gate source} $pmos_row_devices {
     }
 }
 
+# Gate current return
+# xgi sits left of the small PMOS row, clear of the pair's trunks. Drain and source rise to the lower n-well
+# rail, and the gate falls on metal2 to the da track.
+place xgi sg13_lv_pmos 24.0 $pmos_row w 0.15 l 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+lassign [pin xgi D] dx dy
+lassign [pin xgi G] gx gy
+lassign [pin xgi S] sx sy
+rect metal1 [expr {$gx - 0.15}] [expr {$gy - 0.45}] [expr {$gx + 0.15}] [expr {$gy + 0.08}]
+riser da $gx [expr {$gy - 0.3}]
+rect metal1 [expr {$dx - 0.13}] $dy [expr {$dx + 0.13}] $rail_well_bottom
+rect metal1 [expr {$sx - 0.13}] $sy [expr {$sx + 0.13}] $rail_well_bottom
+
 # join the preset copy to its switch
 lassign [pin xpsw S] x1 y1
 lassign [pin xps D] x2 y2
