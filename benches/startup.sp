@@ -28,7 +28,9 @@ save @n.xramp.xreference.xm2a.nsg13_lv_nmos[ids] @n.xramp.xreference.xm2b.nsg13_
 save @n.xen.xreference.xsu.nsg13_lv_pmos[ids] @n.xen.xreference.xkdet.nsg13_lv_pmos[ids]
 save @n.xramp.xreference.xsu.nsg13_lv_pmos[ids] @n.xramp.xreference.xkdet.nsg13_lv_pmos[ids]
 * Record 400 us, long enough that a start through leakage alone shows as a late figure and not as none.
-tran 100n 400u
+* A 10 ns step ceiling, because steps of up to 100 ns across the ring's edges stopped the run on 'timestep
+* too small' at 121 us at typical and 170 us at slow.
+tran 100n 400u 0 10n
 
 set wr_singlescale
 set wr_vecnames
