@@ -74,7 +74,7 @@ set vdd_rail 21.5
 set vss_rail 13.0
 set stage_nmos_y 17.4
 set stage_vss_rail 15.8
-set cap_y 15.0
+set cap_y 16.4
 
 # Routing channel
 # Metal3 tracks between the bias rows. Every terminal rises or falls on metal2 to its net's track. The rb
@@ -144,34 +144,27 @@ set pswitch [dict replace $switch_unit topc 0]
 set nswitch [dict replace $switch_unit botc 0]
 
 # Stages
-# One 5 um column a stage, in the order 1 13 2 12 3 11 4 10 5 9 6 8 7, so that every node runs about two
-# columns and the loop closes without a long return wire. In a column the switch pair sits at x with its
-# gates joined by a metal1 strap, the output strap runs 0.6 um to the left, and the starving pair sits 2.1 um
-# to the right with its gates outside the rows, on the rb and vbn lines. Each node hops on a metal2 lane
-# between the rows: odd forward nodes on one, even ones on another, because a forward node leaves a column
-# left of where the next one enters, and the backward nodes on a third.
+# One 5 um column a stage, in ring order from right to left: stage 1 at the right end, stage 13 at the left.
+# In a column the switch pair sits at x with its gates joined by a metal1 strap, the output strap runs 0.7 um
+# to the left, and the starving pair sits 2.1 um to the right with its gates outside the rows, on the rb and
+# vbn lines. The channel between the rows then holds only the two straps of each column, so every node runs
+# on one metal1 track from its output strap to the gate strap of the next column, 4.3 um away. ck returns on
+# metal4 above the vdd rail.
 set stage_x0 66.0
 set stage_pitch 5.0
-set order {1 13 2 12 3 11 4 10 5 9 6 8 7}
 set stage_nodes {n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 ck}
-array set lane {forward0 19.2 forward1 18.6 backward 18.0}
+set node_y 18.7
+set return_y 22.6
 set stage_pmos {w 0.5 l 2 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
 set stage_nmos {w 0.3 l 2 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
-set hops [dict create]
 
-proc node_lane {stage} {
-    if {$stage > 6} {
-        return backward
-    }
-    return [expr {$stage % 2 == 1 ? "forward0" : "forward1"}]
+# Column of each stage
+# Stage 1 sits 1.2 um further right, because its ck pair lies left of the en pair.
+for {set stage 2} {$stage <= 13} {incr stage} {
+    set column_x($stage) [expr {$stage_x0 + $stage_pitch * (13 - $stage)}]
 }
-
-# Land a node on its lane
-proc hop {net lanename x} {
-    global lane hops
-    via 1 $x $lane($lanename)
-    dict lappend hops [list $net $lanename] $x
-}
+set column_x(1) [expr {$column_x(2) + $stage_pitch + 1.2}]
+set stage_right [expr {$column_x(1) + 4.0}]
 
 # Join a switch pair's gates
 proc gate_strap {pmos nmos} {
@@ -179,6 +172,13 @@ proc gate_strap {pmos nmos} {
     lassign [pin $nmos G] x bottom
     rect metal1 [expr {$x - 0.15}] [expr {$bottom - 0.08}] [expr {$x + 0.15}] [expr {$top + 0.08}]
     return $x
+}
+
+# Output stub, 0.45 um left of the drain contact
+proc output_stub {name} {
+    lassign [pin $name D] x y
+    rect metal1 [expr {$x - 0.6}] [expr {$y - 0.15}] [expr {$x - 0.13}] [expr {$y + 0.15}]
+    return [list [expr {$x - 0.45}] $y]
 }
 
 # Take a starving source to its rail
@@ -199,12 +199,29 @@ proc jumper_via {x y} {
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-foreach stage $order {
-    set column [lsearch $order $stage]
-    set x [expr {$stage_x0 + $stage_pitch * $column}]
-    set column_x($stage) $x
-    set output [lindex $stage_nodes [expr {$stage - 1}]]
-    set input [lindex $stage_nodes [expr {($stage + 11) % 13}]]
+# Stack vias from metal1 up to a metal layer, with pads of legal area
+proc via_stack {x y top} {
+    for {set level 1} {$level < $top} {incr level} {
+        rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        rect metal[expr {$level + 1}] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# Node capacitor
+# The MIM sits over the NMOS row below its node's track, and the node rises to its top plate at the
+# middle of the track, so the metal6 strap stays short.
+proc node_cap {stage x} {
+    global node_y cap_y cap_columns
+    via_stack $x $node_y 5
+    place xs${stage}c_top via $x $node_y N metalbot metal5 metaltop metal6
+    place xs${stage}c cap_cmim $x $cap_y N w 1.2 l 1.2 cap_surround 0
+    rect metal6 [expr {$x - 0.82}] $cap_y [expr {$x + 0.82}] $node_y
+    lappend cap_columns $x
+}
+
+for {set stage 1} {$stage <= 13} {incr stage} {
+    set x $column_x($stage)
 
     # starving pair, shifted so that its contacts line up with the switches
     place xs${stage}p1 sg13_lv_pmos [expr {$x + 2.1}] [expr {$pmos_y + 0.19}] N {*}$stage_pmos
@@ -218,17 +235,19 @@ foreach stage $order {
         bridge xs1na xs1nb
         bridge xs1nb xs1n1
 
-        # n1 from between the PMOS drains and from the NMOS drain
+        # n1 from between the PMOS drains and from the NMOS drain, joined on metal2 over the ck strap
         lassign [pin xs1pa D] x1 y1
         lassign [pin xs1pb D] x2 y2
         rect metal1 [expr {$x1 - 0.13}] [expr {$y1 - 0.08}] [expr {$x2 + 0.13}] [expr {$y2 + 0.08}]
         set middle [expr {($x1 + $x2) / 2.0}]
-        wire metal1 $middle $y1 $middle $lane(forward0)
-        hop n1 forward0 $middle
-        lassign [drain_stub xs1na] output_x ny
-        wire metal1 $output_x $ny $output_x $lane(forward0)
-        hop n1 forward0 $output_x
-        hop ck backward [gate_strap xs1pa xs1na]
+        set jumper_y [expr {$node_y - 0.5}]
+        wire metal1 $middle $y1 $middle $jumper_y
+        lassign [output_stub xs1na] output_x ny
+        wire metal1 $output_x $ny $output_x $node_y
+        via 1 $middle $jumper_y
+        via 1 $output_x $jumper_y
+        wire metal2 $output_x $jumper_y $middle $jumper_y
+        set ck_x [gate_strap xs1pa xs1na]
         set en_x [gate_strap xs1pb xs1nb]
 
         # t1 of xs1pa on metal3 at the contact row
@@ -237,23 +256,23 @@ foreach stage $order {
         lassign [pin xs1pb S] bx by
         lassign [pin xs1p1 D] dx dy
         set landing [expr {($bx + $dx) / 2.0}]
-        set jumper_y [expr {$sy + 0.035}]
-        rect metal1 [expr {$bx - 0.13}] [expr {$by - 0.08}] [expr {$dx + 0.13}] [expr {$jumper_y + 0.105}]
-        rect metal1 [expr {$sx - 0.6}] [expr {$sy - 0.08}] $sx [expr {$jumper_y + 0.105}]
-        jumper_via $sx $jumper_y
-        jumper_via $landing $jumper_y
-        wire metal3 $sx $jumper_y $landing $jumper_y
+        set t1_y [expr {$sy + 0.035}]
+        rect metal1 [expr {$bx - 0.13}] [expr {$by - 0.08}] [expr {$dx + 0.13}] [expr {$t1_y + 0.105}]
+        rect metal1 [expr {$sx - 0.6}] [expr {$sy - 0.08}] $sx [expr {$t1_y + 0.105}]
+        jumper_via $sx $t1_y
+        jumper_via $landing $t1_y
+        wire metal3 $sx $t1_y $landing $t1_y
     } else {
         place xs${stage}p sg13_lv_pmos $x $pmos_y N {*}$pswitch
         place xs${stage}n sg13_lv_nmos $x $stage_nmos_y N {*}$nswitch
         bridge xs${stage}p xs${stage}p1
         bridge xs${stage}n xs${stage}n1
-        lassign [drain_stub xs${stage}p] output_x py
-        lassign [drain_stub xs${stage}n] output_x ny
+        lassign [output_stub xs${stage}p] output_x py
+        lassign [output_stub xs${stage}n] output_x ny
         wire metal1 $output_x $py $output_x $ny
-        hop $output [node_lane $stage] $output_x
-        hop $input [node_lane [expr {$stage - 1}]] [gate_strap xs${stage}p xs${stage}n]
+        set input_x($stage) [gate_strap xs${stage}p xs${stage}n]
     }
+    set output_at($stage) $output_x
 
     # starving pair, sources to the rails and gates to the rb and vbn lines
     jog_to_rail xs${stage}p1 $vdd_rail 0.18
@@ -263,21 +282,28 @@ foreach stage $order {
     lassign [gate_stub xs${stage}n1 -1] gx vbn_y
     via 1 $gx $vbn_y
     lappend starve_gates $gx
-
-    # node capacitor under the NMOS row, top plate up a via stack from the node's lane
-    set stack_y $lane([node_lane $stage])
-    place xs${stage}c_top via $output_x $stack_y N metalbot metal2 metaltop metal6
-    place xs${stage}c cap_cmim $output_x $cap_y N w 1.2 l 1.2 cap_surround 0
-    rect metal6 [expr {$output_x - 0.82}] $cap_y [expr {$output_x + 0.82}] $stack_y
-    lappend cap_columns $output_x
 }
 
-# Node lanes
-dict for {key xs} $hops {
-    lassign $key net lanename
-    set xs [lsort -real $xs]
-    wire metal2 [lindex $xs 0] $lane($lanename) [lindex $xs end] $lane($lanename)
+# Node tracks and capacitors
+# Each node runs left on metal1 from its output strap to the next gate strap, with its capacitor at the
+# middle of the track.
+for {set stage 1} {$stage <= 12} {incr stage} {
+    set next [expr {$stage + 1}]
+    wire metal1 $input_x($next) $node_y $output_at($stage) $node_y
+    node_cap $stage [expr {($input_x($next) + $output_at($stage)) / 2.0}]
 }
+
+# ck return
+# From the output strap of stage 13 left to its capacitor, up on metal4 and right above the vdd rail to the
+# ck strap of stage 1.
+set ck_cap_x [expr {$output_at(13) - 0.9}]
+wire metal1 $ck_cap_x $node_y $output_at(13) $node_y
+node_cap 13 $ck_cap_x
+set ck_drop_y [expr {$node_y + 0.4}]
+via_stack $ck_x $ck_drop_y 4
+wire metal4 $ck_cap_x $node_y $ck_cap_x $return_y 0.2
+wire metal4 $ck_cap_x $return_y $ck_x $return_y 0.2
+wire metal4 $ck_x $return_y $ck_x $ck_drop_y 0.2
 
 # rb and vbn lines, joined to the channel tracks left of the first stage
 set starve_gates [lsort -real $starve_gates]
@@ -292,15 +318,16 @@ on_track vbn vbn $vbn_join
 
 # Stage vss rail, joined to the bias rail
 set rail_join 62.6
-ptie $rail_join [expr {$stage_vss_rail - 0.15}] 131.0 [expr {$stage_vss_rail + 0.15}]
+ptie $rail_join [expr {$stage_vss_rail - 0.15}] $stage_right [expr {$stage_vss_rail + 0.15}]
 wire metal1 $rail_join $vss_rail $rail_join $stage_vss_rail
 
 # Bottom plates
 # A metal5 band along the lower edge of the capacitors joins every bottom plate and drops to the vss rail
 # left of the first stage.
 set cap_columns [lsort -real $cap_columns]
-rect metal5 [expr {$rail_join - 0.4}] [expr {$cap_y - 1.2}] [expr {[lindex $cap_columns end] + 1.2}] [expr {$cap_y - 0.8}]
-rect metal5 [expr {$rail_join - 0.4}] [expr {$vss_rail - 0.15}] [expr {$rail_join + 0.4}] [expr {$cap_y - 0.8}]
+set band_y [expr {$cap_y - 1.0}]
+rect metal5 [expr {$rail_join - 0.4}] [expr {$band_y - 0.2}] [expr {[lindex $cap_columns end] + 1.2}] [expr {$band_y + 0.2}]
+rect metal5 [expr {$rail_join - 0.4}] [expr {$vss_rail - 0.15}] [expr {$rail_join + 0.4}] [expr {$band_y + 0.2}]
 foreach level {4 3 2 1} {
     via $level $rail_join $vss_rail
 }
@@ -410,9 +437,9 @@ wire metal2 $pbias_x [expr {$pmos_y - 0.625}] $pbias_x [expr {$pmos_y + $unit_pi
 # n-well ties of the unit column and the rows
 ntie [expr {$unit_x - 16.8}] [expr {$unit_top_rail - 0.15}] [expr {$unit_tie_x + 0.3}] [expr {$unit_top_rail + 0.15}]
 ntie $unit_tie_x [expr {$pmos_y - 0.3}] [expr {$unit_tie_x + 0.3}] $unit_top_rail
-ntie $unit_tie_x [expr {$vdd_rail - 0.15}] 131.0 [expr {$vdd_rail + 0.15}]
+ntie $unit_tie_x [expr {$vdd_rail - 0.15}] $stage_right [expr {$vdd_rail + 0.15}]
 rect nwell [expr {$unit_x - 17.3}] [expr {$pmos_y - 1.1}] [expr {$unit_tie_x + 0.9}] [expr {$unit_top_rail + 0.6}]
-rect nwell [expr {$unit_tie_x + 0.9}] [expr {$pmos_y - 1.1}] 131.6 [expr {$vdd_rail + 0.6}]
+rect nwell [expr {$unit_tie_x + 0.9}] [expr {$pmos_y - 1.1}] [expr {$stage_right + 0.6}] [expr {$vdd_rail + 0.6}]
 
 # Control device
 # Eight 0.5 um by 20 um units below the unit column, folded so that every other one is mirrored and the
@@ -470,7 +497,7 @@ label_port vss 2 metal1 100.0 $stage_vss_rail
 label_port en 3 metal1 $en_x [expr {$stage_nmos_y + 1.0}]
 label_port vctrl 4 metal2 $vctrl_x [expr {$nmos_y - 5.0}]
 label_port pbias 5 metal2 $pbias_x [expr {$pmos_y + 5.0}]
-label_port ck 6 metal2 [expr {$column_x(1) + 2.5}] $lane(backward)
+label_port ck 6 metal4 [expr {($ck_cap_x + $ck_x) / 2.0}] $return_y
 
 # Write the GDS
 select top cell
