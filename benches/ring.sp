@@ -5,20 +5,27 @@ Wake-up timer ring floor and top against 1/(RC)
 
 * ring with vctrl forced
 * The bench drives vctrl through 10 kOhm in place of the amplifier, so the ring runs at its floor with vctrl at vss
-* and at its top with vctrl at vdd. The amplifier still loads pbias, with its output held where it locks.
+* and at its top with vctrl at vdd. The amplifier still loads pbias, with its output held where it locks and
+* both inputs on vref.
 vsup vdd 0 {vdd}
 ven en_src 0 pwl(0 0 2u 0 2.005u {vdd})
 ren en_src en 1k
 vctl vctrl_src 0 0
 rctl vctrl_src vctrl 10k
 xref vdd 0 en vref s pbias iphase ready reference
-xconv vdd 0 en s p1 p2 vsample converter
 xring vdd 0 en vctrl pbias ck ring
-xph vdd 0 en iphase ck p1 p2 clk phases
-cclk clk 0 20f
-cw_ck ck 0 3f
-xamp vdd 0 en 0 pbias vref vsample vamp amplifier
+xamp vdd 0 en 0 pbias vref vref vamp amplifier
 vamp vamp 0 0.2
+
+* load on ck
+* The phase generator and the converter are left out, because the regenerative stage of the phase generator
+* stopped the solver at its snap in the floor run at fast. The ring sees the phase generator only as the gates
+* of its sharpening stage, which the inverter below stands in for, and iphase sinks into a unit diode as it does
+* there.
+cw_ck ck 0 3f
+xckp sc ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xckn sc ck 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xiph iphase iphase 0 0 sg13_lv_nmos w=0.3u l=2u
 
 * copies of the timing resistor and capacitor
 * The resistor copy steps through four levels around vref, so that it can be read at the vref of the run.
@@ -32,8 +39,8 @@ set num_threads=1
 save v(vdd) v(ck) v(vref) i(vrc) i(vcc)
 
 * floor with vctrl at vss
-* A 10 ns step ceiling, because the 50 ns ceiling stopped on 'timestep too small' at 432 us at fast.
-tran 50n 500u 0 10n
+* A 5 ns step ceiling, as in the top run, keeps some 20 steps on every edge of a ring node.
+tran 50n 500u 0 5n
 meas tran vref_v avg v(vref) from=400u to=500u
 meas tran vdd_v avg v(vdd) from=400u to=500u
 let half = vdd_v/2
@@ -67,7 +74,7 @@ set r_s = "$&r_ohm"
 
 * top with vctrl at vdd
 alter vctl dc = $vdd_s
-tran 20n 150u
+tran 20n 150u 0 5n
 meas tran tp1 when v(ck)=$half_s td=100u rise=1
 meas tran tp2 when v(ck)=$half_s td=100u rise=6
 let top_hz = 5/(tp2 - tp1)
