@@ -17,5 +17,8 @@ cut's layout had the same term. The top plate is on c because the bottom plate c
 
 **Coupling into the hold nodes.** vsample has the lowest track, next to h1 only, and the gate tracks of p1 and
 p2 run above the device row. The extracted netlist gives 2.6 aF from p2 and 34 aF from s to vsample, 2.4 fF
-from h1 to vsample and 3.5 fF from s to h1. The s to h1 term raises h1 and vsample by about 0.3 mV while s
-ramps during p2.
+from h1 to vsample and 3.5 fF from s to h1. The s to h1 term raises h1 and vsample by 0.38 mV at typical
+while s ramps during p2, which is +0.47% of the transfer figure. It is a ratio of capacitors and of phase
+times, so it holds over the corners, but it sets the extracted figure as much as the c term does: with that
+one capacitor taken out of the extracted netlist, a scratch run at typical reads -1.03% instead of -0.56%.
+Keep C_H1 and its strap where they are when you redraw nearby.
