@@ -37,3 +37,20 @@ they ran to their end before. These stay pending.
 
 The figures in this section come from ngspice runs of copies of the sign-off decks and from the sign-off run
 of this revision.
+
+## Stop in the ring bench at fast
+
+The floor run of the ring bench stopped on 'timestep too small' at 329.362 us at fast, with a 10 ns step
+ceiling and again at exactly the same time with a 5 ns ceiling. A copy of the bench that saved every node from
+300 us showed the stop at the snap of the phase generator. Node sd of its regenerative stage fell by 0.25 V in
+the last five 5 ns steps, and cb began to rise (from 17 mV to 54 mV in the last step), while ck fell slowly
+through 0.79 V at about 0.6 V/us. The ring nodes and the converter nodes moved by a few mV in the same time.
+
+The ring bench measures only the ring, and the ring sees the phase generator only as the gates of its
+sharpening stage. The bench therefore now carries an inverter of the same input devices on ck and a unit diode
+on iphase in place of the phase generator and the converter. It ran to its end at every corner, in about
+4 minutes of CPU time a corner, with 5 ns ceilings on both runs. The stop at the snap of the regenerative
+stage stays with the phase generator, where the lock bench meets it too.
+
+The figures in this section come from ngspice runs of copies of the ring bench at fast (run folders
+ring/stop and ring/b1) and from sign-off runs of the ring bench at each corner.
