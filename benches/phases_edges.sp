@@ -23,6 +23,7 @@ tran 5n 60u 0 5n
 * A period runs from one rising ck edge to the next. From the third edge on, each period must hold exactly
 * one rise of each phase through vdd/2. Each phase rise through 10% is timed from the other phase's last
 * fall through 10%; a rise while the other phase is still high waits for that fall & counts negative.
+* Each phase crossing of vdd/2 is also timed from the last ck crossing of vdd/2 before it.
 let vdd_v = v(vdd)[0]
 let half = vdd_v/2
 let low = 0.1*vdd_v
@@ -41,10 +42,29 @@ let fall2 = -1
 let wait1 = -1
 let wait2 = -1
 let gap = 1
+let ck_edge = -1
+let delay = 0
 let i = 1
 while i < n
   let j = i - 1
   let dt = tt[i] - tt[j]
+  if edges >= 3
+    if (ck[j] - half)*(ck[i] - half) < 0
+      let ck_edge = tt[j] + dt*(half - ck[j])/(ck[i] - ck[j])
+    end
+    if ck_edge > 0 & (p1[j] - half)*(p1[i] - half) < 0
+      let answer = tt[j] + dt*(half - p1[j])/(p1[i] - p1[j])
+      if answer - ck_edge > delay
+        let delay = answer - ck_edge
+      end
+    end
+    if ck_edge > 0 & (p2[j] - half)*(p2[i] - half) < 0
+      let answer = tt[j] + dt*(half - p2[j])/(p2[i] - p2[j])
+      if answer - ck_edge > delay
+        let delay = answer - ck_edge
+      end
+    end
+  end
   if ck[j] < half & ck[i] >= half
     let edges = edges + 1
     if edges >= 4
@@ -112,9 +132,11 @@ end
 * A period that the run never reached counts as missed.
 let missed = missed + 3 - judged
 let gap_ns = 1e9*gap
+let delay_ns = 1e9*delay
 echo "periods = $&judged"
 echo "missed = $&missed"
 echo "gap_ns = $&gap_ns"
+echo "delay_ns = $&delay_ns"
 .endc
 
 .end

@@ -4,8 +4,10 @@ Wake-up timer phase generator over the ring range
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply and enable
-* en rises at 5 us with a 5 ns edge through 1 kOhm.
-vsup vdd 0 {vdd}
+* The supply ramps from zero and each run starts from that state (uic), with en rising at 5 us with a 5 ns
+* edge through 1 kOhm. With en low the ring and the reference carry no bias, and the operating point of their
+* floating nodes did not converge at ss and 0 C. ngspice then fell back on a transient operating point.
+vsup vdd 0 pwl(0 0 2u {vdd})
 ven en_src 0 pwl(0 0 5u 0 5.005u {vdd})
 ren en_src en 1k
 
@@ -44,7 +46,7 @@ save v(vdd) v(ck) v(p1) v(p2)
 * run the ring at its floor
 * A 5 ns step ceiling resolves the clock edges into the cells. With a 50 ns ceiling, trapezoidal
 * integration rings on the cell nodes every step and stops at the first fast clock edge.
-tran 20n 600u 0 5n
+tran 20n 600u 0 5n uic
 let vdd = v(vdd)
 let ck = v(ck)
 let p1 = v(p1)
@@ -52,11 +54,11 @@ let p2 = v(p2)
 wrdata floor.dat vdd ck p1 p2
 
 * run the ring at its top
-let top = v(vdd)[0]
+let top = v(vdd)[length(v(vdd)) - 1]
 alter vctl dc = $&top
 * A 5 ns step ceiling resolves the clock edges into the cells. With a 50 ns ceiling, trapezoidal
 * integration rings on the cell nodes every step and stops at the first fast clock edge.
-tran 20n 150u 0 5n
+tran 20n 150u 0 5n uic
 let vdd = v(vdd)
 let ck = v(ck)
 let p1 = v(p1)
