@@ -38,7 +38,8 @@ xcc cc 0 timing_capacitor_copy
 set num_threads=1
 save v(vdd) v(ck) v(vref) i(vrc) i(vcc)
 
-* floor with vctrl at vss
+* floor with vctrl at vss, two periods after one of settling
+* The floor period reaches 120 us on the extracted ring at slow, so only two periods fit before 500 us.
 * A 5 ns step ceiling, as in the top run, keeps some 20 steps on every edge of a ring node.
 tran 50n 500u 0 5n
 meas tran vref_v avg v(vref) from=400u to=500u
@@ -46,9 +47,9 @@ meas tran vdd_v avg v(vdd) from=400u to=500u
 let half = vdd_v/2
 set half_s = "$&half"
 set vdd_s = "$&vdd_v"
-meas tran fl1 when v(ck)=$half_s rise=3
-meas tran fl2 when v(ck)=$half_s rise=6
-let floor_hz = 3/(fl2 - fl1)
+meas tran fl1 when v(ck)=$half_s rise=2
+meas tran fl2 when v(ck)=$half_s rise=4
+let floor_hz = 2/(fl2 - fl1)
 set floor_s = "$&floor_hz"
 meas tran icap avg i(vcc) from=0.1u to=0.9u
 let c_f = abs(icap)*1u/0.07

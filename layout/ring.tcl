@@ -74,7 +74,7 @@ set vdd_rail 21.5
 set vss_rail 13.0
 set stage_nmos_y 17.4
 set stage_vss_rail 15.8
-set cap_y 16.4
+set cap_y 16.25
 
 # Routing channel
 # Metal3 tracks between the bias rows. Every terminal rises or falls on metal2 to its net's track. The rb
@@ -150,7 +150,7 @@ set nswitch [dict replace $switch_unit botc 0]
 # vbn lines. The channel between the rows then holds only the two straps of each column, so every node runs
 # on one metal1 track from its output strap to the gate strap of the next column, 4.3 um away. ck returns on
 # metal4 above the vdd rail.
-set stage_x0 66.0
+set stage_x0 74.0
 set stage_pitch 5.0
 set stage_nodes {n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 ck}
 set node_y 18.7
@@ -215,7 +215,7 @@ proc node_cap {stage x} {
     global node_y cap_y cap_columns
     via_stack $x $node_y 5
     place xs${stage}c_top via $x $node_y N metalbot metal5 metaltop metal6
-    place xs${stage}c cap_cmim $x $cap_y N w 1.2 l 1.2 cap_surround 0
+    place xs${stage}c cap_cmim $x $cap_y N w 2.55 l 2.55 cap_surround 0
     rect metal6 [expr {$x - 0.82}] $cap_y [expr {$x + 0.82}] $node_y
     lappend cap_columns $x
 }
@@ -296,7 +296,7 @@ for {set stage 1} {$stage <= 12} {incr stage} {
 # ck return
 # From the output strap of stage 13 left to its capacitor, up on metal4 and right above the vdd rail to the
 # ck strap of stage 1.
-set ck_cap_x [expr {$output_at(13) - 0.9}]
+set ck_cap_x [expr {$output_at(13) - 1.4}]
 wire metal1 $ck_cap_x $node_y $output_at(13) $node_y
 node_cap 13 $ck_cap_x
 set ck_drop_y [expr {$node_y + 0.4}]
@@ -307,8 +307,8 @@ wire metal4 $ck_x $return_y $ck_x $ck_drop_y 0.2
 
 # rb and vbn lines, joined to the channel tracks left of the first stage
 set starve_gates [lsort -real $starve_gates]
-set rb_join 63.0
-set vbn_join 63.6
+set rb_join [expr {$stage_x0 - 3.0}]
+set vbn_join [expr {$stage_x0 - 2.4}]
 wire metal2 $rb_join $rb_y [lindex $starve_gates end] $rb_y
 wire metal2 $rb_join $track(rb) $rb_join $rb_y
 on_track rb rb $rb_join
@@ -317,7 +317,7 @@ wire metal2 $vbn_join $track(vbn) $vbn_join $vbn_y
 on_track vbn vbn $vbn_join
 
 # Stage vss rail, joined to the bias rail
-set rail_join 62.6
+set rail_join [expr {$stage_x0 - 3.4}]
 ptie $rail_join [expr {$stage_vss_rail - 0.15}] $stage_right [expr {$stage_vss_rail + 0.15}]
 wire metal1 $rail_join $vss_rail $rail_join $stage_vss_rail
 
@@ -325,7 +325,7 @@ wire metal1 $rail_join $vss_rail $rail_join $stage_vss_rail
 # A metal5 band along the lower edge of the capacitors joins every bottom plate and drops to the vss rail
 # left of the first stage.
 set cap_columns [lsort -real $cap_columns]
-set band_y [expr {$cap_y - 1.0}]
+set band_y [expr {$cap_y - 1.675}]
 rect metal5 [expr {$rail_join - 0.4}] [expr {$band_y - 0.2}] [expr {[lindex $cap_columns end] + 1.2}] [expr {$band_y + 0.2}]
 rect metal5 [expr {$rail_join - 0.4}] [expr {$vss_rail - 0.15}] [expr {$rail_join + 0.4}] [expr {$band_y + 0.2}]
 foreach level {4 3 2 1} {
@@ -337,17 +337,20 @@ foreach layer {metal2 metal3 metal4} {
 
 # Bias columns
 # The PMOS diode pair of rb over the NMOS pair that feeds it, the control diode over the starving diode,
-# then the three control copies.
+# then the five control copies.
 set bias_devices {
     xbp1 sg13_lv_pmos 40.0 {rb rb {}}
     xbp2 sg13_lv_pmos 43.0 {{} rb vdd}
     xbr1 sg13_lv_nmos 40.0 {rb vbn {}}
     xbr2 sg13_lv_nmos 43.0 {{} vbn vss}
     xpc  sg13_lv_pmos 48.0 {pc pc w1}
-    xbn  sg13_lv_nmos 48.0 {vbn vbn vss}
+    xbn1 sg13_lv_nmos 48.0 {vbn vbn {}}
+    xbn2 sg13_lv_nmos 51.0 {{} vbn vss}
     xcp1 sg13_lv_pmos 52.0 {vbn pc w3}
     xcp2 sg13_lv_pmos 56.0 {vbn pc w3}
     xcp3 sg13_lv_pmos 60.0 {vbn pc w3}
+    xcp4 sg13_lv_pmos 64.0 {vbn pc w3}
+    xcp5 sg13_lv_pmos 68.0 {vbn pc w3}
 }
 foreach {name device x nets} $bias_devices {
     lassign $nets drain gate source
@@ -375,6 +378,7 @@ foreach {name device x nets} $bias_devices {
 }
 bridge xbp1 xbp2
 bridge xbr1 xbr2
+bridge xbn1 xbn2
 
 # Floor and limit units
 # One column of 1 um by 32 um units on pbias. The floor chain runs xfl3, xfl2, xfl1 upwards with xfl2
@@ -384,6 +388,8 @@ set unit_x 20.0
 set unit_pitch 2.0
 set long_pmos {w 1 l 32 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
 set units {
+    xlim6 N w3 vdd
+    xlim5 N w3 vdd
     xlim4 N w3 vdd
     xlim3 N w3 vdd
     xlim2 N w3 vdd
@@ -394,7 +400,8 @@ set units {
 }
 array set unit_trunk [list vbn [expr {$unit_x - 17.2}] w1 [expr {$unit_x - 18.0}] w3 [expr {$unit_x - 18.8}]]
 set pbias_x [expr {$unit_x - 4.0}]
-set unit_top_rail [expr {$pmos_y + $unit_pitch * 6 + 1.6}]
+set unit_rows [expr {[llength $units] / 4}]
+set unit_top_rail [expr {$pmos_y + $unit_pitch * ($unit_rows - 1) + 1.6}]
 set unit_tie_x [expr {$unit_x + 17.35}]
 set row 0
 foreach {name orient drain source} $units {
@@ -432,7 +439,7 @@ wire metal2 $unit_trunk(vbn) $track(vbn) $unit_trunk(vbn) $unit_y(xfl3)
 foreach net {w3 w1 vbn} {
     on_track $net $net $unit_trunk($net)
 }
-wire metal2 $pbias_x [expr {$pmos_y - 0.625}] $pbias_x [expr {$pmos_y + $unit_pitch * 6 - 0.625}]
+wire metal2 $pbias_x [expr {$pmos_y - 0.625}] $pbias_x [expr {$pmos_y + $unit_pitch * ($unit_rows - 1) - 0.625}]
 
 # n-well ties of the unit column and the rows
 ntie [expr {$unit_x - 16.8}] [expr {$unit_top_rail - 0.15}] [expr {$unit_tie_x + 0.3}] [expr {$unit_top_rail + 0.15}]

@@ -23,6 +23,20 @@ extended 0.6 um to the left of the pad.
 
 **Floor measure out of the run window.** The first cut put the stages on a six-track channel with the
 capacitors under the vss rail, and the extracted wiring added about 5.7 fF to each node, more than twice the
-MIM, so the ring ran at less than half of its schematic frequency. The stages now have a closer NMOS row,
-gates joined in metal1 and nodes on three short metal2 lanes, which brings the wiring to 3 to 5 fF a node.
-The extracted floor is still about half of the schematic one, so the bench runs 480 us to see four periods.
+MIM, so the ring ran at less than half of its schematic frequency. A closer NMOS row, gates joined in metal1
+and nodes on three short metal2 lanes brought the wiring to 3 to 5 fF a node, and the block bench runs 480 us
+to see four floor periods of the extracted ring.
+
+**Extracted ring at half the schematic frequency.** With the stages interleaved (1 13 2 12 and so on), every
+node ran two columns on a metal2 lane beside two other nodes, and the MIM hung 4 um below on a metal6 strap
+from a via stack of 1.64 um pads. The extracted node wiring was 3.1 fF to 4.9 fF (4.2 fF on average), and the
+block bench ran at 0.52 of the schematic frequency at typical. The stages now sit in ring order from right to
+left, so the channel between the rows holds only the two straps of each column and a node runs on one metal1
+track to the next gate strap. Each MIM sits under the middle of its node's track, reached by small via pads
+up to metal5 and one TopVia1. ck comes back on metal4 above the vdd rail. That brought the wiring to 2.5 fF
+a node (7 fF on ck), and the extracted ring to 0.61 of the schematic frequency. The rest of the fix is in
+the circuit, which is described in the note on the ring's node wiring.
+
+**TM1.b between the ck capacitor and its neighbour.** The 2.5 um MIMs have TopMetal1 plates as wide as the
+MIM, and the ck capacitor, placed 1.2 um left of the last output strap, left 1.56 um of TopMetal1 space to
+the capacitor of n12. It now sits 1.4 um left of the strap.
