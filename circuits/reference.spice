@@ -22,6 +22,12 @@ xm2h vc vn vref vss sg13_lv_nmos w=4u l=4u
 * R of 5 MOhm
 xr vref vss vss timing_resistor
 
+* vref decoupling
+* About 2 pF, because the amplifier's input pair couples its tail steps into vref. A step of vsample across
+* vref during acquisition moves the tail by about 60 mV, which lifted vref by 10 mV and cut the R-branch
+* current by 30% for a microsecond. The cap_cmim has no leakage, so it leaves the ratio alone.
+xcr vref vss cap_cmim w=36u l=36u
+
 * PMOS mirror
 * The R-branch diode and iconv are each four 1 um by 32 um units in moderate inversion, so their ratio needs no
 * narrow device and its mismatch stays near 0.5%. The copies that need no precision use the 0.5 um by 16 um unit
@@ -73,11 +79,15 @@ xoffn vn enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * start-up
 * Node k is held low while en is low and by xkc through a supply ramp, so xsu feeds vn until the biased
-* detector xkdet lifts k. Injecting into vn keeps start-up leakage out of the R branch and the copies.
+* detector xkdet lifts k. xsu draws its current from vpg, so the same current that lifts vn also pulls the
+* mirror gate down, and it fades as vpg nears k plus a threshold. Once k is at vdd the gate of xsu sits
+* above its source, so no start-up leakage reaches the R branch or the copies.
+* xkdet is a weak copy, so that k rises only once vpg is near its final level and the injector does not
+* leave the loop far from its operating point.
 xkn k enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xkc k vss cap_cmim w=4u l=4u
-xkdet k vpg vdd vdd sg13_lv_pmos w=1u l=2u
-xsue sus enb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xkdet k vpg vdd vdd sg13_lv_pmos w=0.5u l=6u
+xsue sus enb vpg vdd sg13_lv_pmos w=0.3u l=0.13u
 xsu vn k sus vdd sg13_lv_pmos w=0.15u l=20u
 
 * ready detector
