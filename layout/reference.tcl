@@ -172,10 +172,11 @@ via 1 6 $pair_rail_top
 # Horizontal metal3 tracks between the lower device row and the long PMOS units. Every terminal rises or
 # falls on metal2 to its own track, and nets whose spans do not overlap share a track.
 array set track {
+    enb 27.2
     vref 28.0 en 28.0 d3 28.0
     vn 28.8
     vc 29.6
-    enb 30.4 vpg 30.4
+    vpg 30.4
     k 31.2 dsrc 31.2 d5 31.2
     sus 32.0 d8 32.0
     rdet 32.8
@@ -216,9 +217,9 @@ set lower_row {
     xri1n  sg13_lv_nmos 49.5  18.35 {w 0.15 l 2}    rb    rdel  rail
     xri2n  sg13_lv_nmos 53.0  18.45 {w 0.3 l 0.13}  ready rb    rail
     xenp   sg13_lv_pmos 60.0  18.55 {w 0.3 l 0.13}  enb   en    rail
-    xsue   sg13_lv_pmos 62.5  18.55 {w 0.3 l 0.13}  sus   enb   rail
+    xsue   sg13_lv_pmos 62.5  18.55 {w 0.3 l 0.13}  sus   enb   vpg
     xsu    sg13_lv_pmos 75.0  18.56 {w 0.15 l 20}   vn    k     sus
-    xkdet  sg13_lv_pmos 89.0  18.9  {w 1 l 2}       k     vpg   rail
+    xkdet  sg13_lv_pmos 89.0  18.55 {w 0.3 l 4}     k     vpg   rail
     xoffp  sg13_lv_pmos 93.0  18.56 {w 0.15 l 1}    vpg   en    rail
     xrk    sg13_lv_pmos 96.5  18.56 {w 0.15 l 1}    rdet  en    rail
     xds    sg13_lv_pmos 99.5  18.6  {w 0.15 l 0.13} rdel  rdet  dsrc
@@ -394,6 +395,21 @@ foreach {name size x net} {xkc 4 36.0 k xdc 5 45.895 rdel} {
     foreach layer {metal2 metal3 metal4} {
         rect $layer [expr {$x - 0.15}] [expr {$pair_rail_top - 0.3}] [expr {$x + 0.15}] [expr {$pair_rail_top + 0.3}]
     }
+}
+
+# vref capacitor
+# The 36 um square sits over the pair, clear of xkc. Its top plate comes down to the corner of the vref trunk
+# below the pair, outside the bottom plate, and the bottom plate drops to the vss strap at the pair's upper rail.
+set vref_cap_x 14.0
+set vref_cap_y 30.0
+place xcr cap_cmim $vref_cap_x $vref_cap_y N w 36 l 36
+place xcr_top via 11.4 $resistor_top_y N metalbot metal2 metaltop metal6
+rect metal6 10.58 $resistor_top_y 12.22 [expr {$vref_cap_y - 16.0}]
+foreach level {4 3 2} {
+    via $level 6 $pair_rail_top
+}
+foreach layer {metal3 metal4} {
+    rect $layer 5.85 [expr {$pair_rail_top - 0.3}] 6.15 [expr {$pair_rail_top + 0.3}]
 }
 
 # Channel tracks
