@@ -4,7 +4,7 @@
 
 * floor source
 * Three units of the reference mirror in series give a twelfth of the R-branch current, which runs the ring
-* near a seventh of the locked frequency with vctrl at vss. Long lv NMOS devices conduct near zero gate voltage
+* at 0.13 to 0.17 of the locked frequency with vctrl at vss. Long lv NMOS devices conduct near zero gate voltage
 * at ff and 70 C, so no NMOS mirror sets a current that the floor or top depends on.
 xfl1 fs1 pbias vdd vdd sg13_lv_pmos w=1u l=32u
 xfl2 fs2 pbias fs1 vdd sg13_lv_pmos w=1u l=32u
@@ -13,8 +13,8 @@ xfl3 vbn pbias fs2 vdd sg13_lv_pmos w=1u l=32u
 * control path
 * The control device pulls from a small PMOS diode, and a copy of five times its width feeds the starving diode.
 * One unit of the reference mirror feeds the diode and five feed the copy, so however hard vctrl drives, the
-* copy stops at five quarters of the R-branch current. That bounds the top frequency at 2.0 to 2.5 times the
-* locked frequency on the schematic and at 1.6 to 2.0 times once the node wiring is extracted.
+* copy stops at five quarters of the R-branch current. That bounds the top frequency at 2.0 to 2.4 times the
+* locked frequency on the schematic and at 1.6 to 1.9 times on the drawn ring.
 xlim1 w1 pbias vdd vdd sg13_lv_pmos w=1u l=32u
 xlim2 w3 pbias vdd vdd sg13_lv_pmos w=1u l=32u
 xlim3 w3 pbias vdd vdd sg13_lv_pmos w=1u l=32u
@@ -56,10 +56,11 @@ xbp1 rb rb pb vdd sg13_lv_pmos w=0.5u l=2u
 xbp2 pb rb vdd vdd sg13_lv_pmos w=0.5u l=2u
 
 * stages
-* Each node carries a 9.8 fF cap_cmim, about four fifths of its schematic capacitance, so that the ring's
+* Each node carries a 10.2 fF cap_cmim, about four fifths of its schematic capacitance, so that the ring's
 * frequency per unit of current follows the corner of C as the locked frequency does. The drawn node wiring
-* adds about 2.5 fF more (7 fF on ck), which the MIM keeps to a fifth of the node, so the extracted ring runs
-* within 20% of the schematic one.
+* adds 2.9 fF (7.5 fF on ck), and the extracted ring runs at 0.77 to 0.80 of the schematic frequency.
+* The top ratio moves by a factor of 1.2 from fast to slow, so a ring that ran slower than that would leave
+* the 1.5 to 2.5 window on the schematic or on the drawn ring.
 * stage 1, NAND with en, which stops the ring with n1 high
 xs1p1 t1 rb vdd vdd sg13_lv_pmos w=0.5u l=2u
 xs1pa n1 ck t1 vdd sg13_lv_pmos w=0.3u l=0.13u

@@ -35,7 +35,7 @@ left, so the channel between the rows holds only the two straps of each column a
 track to the next gate strap. Each MIM sits under the middle of its node's track, reached by small via pads
 up to metal5 and one TopVia1. ck comes back on metal4 above the vdd rail. That brought the wiring to 2.5 fF
 a node (7 fF on ck), and the extracted ring to 0.61 of the schematic frequency. The rest of the fix is in
-the circuit, which is described in the note on the ring's node wiring.
+the circuit, as described in Ring node wiring and the top bound.
 
 **TM1.b between the ck capacitor and its neighbour.** The 2.5 um MIMs have TopMetal1 plates as wide as the
 MIM, and the ck capacitor, placed 1.2 um left of the last output strap, left 1.56 um of TopMetal1 space to
