@@ -305,7 +305,7 @@ wire metal4 $ck_cap_x $node_y $ck_cap_x $return_y 0.2
 wire metal4 $ck_cap_x $return_y $ck_x $return_y 0.2
 wire metal4 $ck_x $return_y $ck_x $ck_drop_y 0.2
 
-# rb and vbn lines, joined to the channel tracks left of the first stage
+# rb and vbn lines, joined to the channel tracks left of the stages
 set starve_gates [lsort -real $starve_gates]
 set rb_join [expr {$stage_x0 - 3.0}]
 set vbn_join [expr {$stage_x0 - 2.4}]
@@ -323,7 +323,7 @@ wire metal1 $rail_join $vss_rail $rail_join $stage_vss_rail
 
 # Bottom plates
 # A metal5 band along the lower edge of the capacitors joins every bottom plate and drops to the vss rail
-# left of the first stage.
+# left of the stages.
 set cap_columns [lsort -real $cap_columns]
 set band_y [expr {$cap_y - 1.675}]
 rect metal5 [expr {$rail_join - 0.4}] [expr {$band_y - 0.2}] [expr {[lindex $cap_columns end] + 1.2}] [expr {$band_y + 0.2}]

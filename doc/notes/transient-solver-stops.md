@@ -49,8 +49,8 @@ through 0.79 V at about 0.6 V/us. The ring nodes and the converter nodes moved b
 The ring bench measures only the ring, and the ring sees the phase generator only as the gates of its
 sharpening stage. The bench therefore now carries an inverter of the same input devices on ck and a unit diode
 on iphase in place of the phase generator and the converter. It ran to its end at every corner, in about
-4 minutes of CPU time a corner, with 5 ns ceilings on both runs. The stop at the snap of the regenerative
+3 minutes of CPU time a corner, with 5 ns ceilings on both runs. The stop at the snap of the regenerative
 stage stays with the phase generator, where the lock bench meets it too.
 
 The figures in this section come from ngspice runs of copies of the ring bench at fast (run folders
-ring/stop and ring/b1) and from sign-off runs of the ring bench at each corner.
+ring/stop and ring/b1) and from `signoff sim` runs of the ring bench at each corner.
