@@ -66,9 +66,9 @@ tech unlock *
 # horizontal metal3 tracks between them. NMOS terminals rise to their track on metal2, PMOS terminals fall
 # to it on metal4, so the two rows never compete for a riser column.
 # The gate and drain risers of one device run side by side up to the nearer of their two tracks, which
-# couples the stage's output back into its input. sc, sd and cb are driven by a few nA or by 3 um long
-# devices, and a first cut with those risers side by side glitched clk at fast. Each stage therefore has
-# its input and output tracks at opposite edges of the channel.
+# couples the stage's output back into its input. sc moves on a few nA until it snaps, and a first cut with
+# those risers side by side glitched clk at fast. Each stage therefore has its input and output tracks at
+# opposite edges of the channel.
 # rb sets the current of every starved PMOS unit, so it takes the top track beside the static en. Next to
 # p2 it rose with each p2 edge and cut the pull-up current, which slowed the rise of p2 threefold.
 set rail_bottom 0.5
@@ -76,21 +76,26 @@ set nmos_y [expr {$rail_bottom + 1.45}]
 set track_pitch 0.8
 set track_first [expr {$nmos_y + 1.6}]
 array set track_index {
-    sc 0 cb 0
-    enb 1
-    p1 2
-    us 3
-    iphase 4 q1m3 4
-    ts 5 q2m3 5
-    ck 6 clk 6
-    sd 7 p2 7
-    en 8
-    rb 9
+    sc 0
+    cb 1
+    enb 2
+    p1 3
+    us 4
+    iphase 5 q1m3 5
+    ts 6 q2m3 6
+    e 7
+    f 8
+    ck 9
+    clk 10
+    sd 11
+    p2 12
+    en 13
+    rb 14
 }
 foreach {net index} [array get track_index] {
     set track($net) [expr {$track_first + $track_pitch * $index}]
 }
-set track_last [expr {$track_first + $track_pitch * 9}]
+set track_last [expr {$track_first + $track_pitch * 14}]
 set pmos_y [expr {$track_last + 1.7}]
 set rail_top [expr {$pmos_y + 1.8}]
 set span [dict create]
@@ -122,6 +127,8 @@ proc contact_offset {w l} {
         return 1.72
     } elseif {$l >= 2} {
         return 1.19
+    } elseif {$l >= 0.5} {
+        return 0.47
     } elseif {$w < 0.2} {
         return 0.285
     }
@@ -188,22 +195,28 @@ proc device_row {device entries x y side} {
 }
 
 # PMOS row
-# Bias diode, the sharpener units, the fast inverters, then each latch pull-up: three strings of two units
-# into the stack of minimum devices.
+# Bias diode, the sharpener units, the fast inverters, the hold, snap and detector devices, then each latch
+# pull-up: three strings of two units into the stack of minimum devices.
 set pmos_row {
     xbp1  0.5  2    rb     rb     join
     xbp2  0.5  2    join   rb     rail
-}
-for {set i 1} {$i <= 12} {incr i} {
-    lappend pmos_row xts$i 0.5 2 ts rb rail
+    xts1  0.5  2    ts     rb     rail
+    xts2  0.5  2    ts     rb     rail
+    xsp   0.15 0.5  sc     ck     ts
+    xse   0.15 0.5  sc     en     rail
+    xrp   0.15 0.5  sd     sc     rail
+    xfc   0.15 0.13 sc     sd     join
+    xfd   0.15 0.13 join   ck     rail
+    xff   0.15 0.13 sc     f      join
+    xfh   0.15 0.13 join   ck     rail
+    xdb   0.15 0.13 e      sc     join
+    xda   0.15 0.13 join   sd     rail
+    xuc   0.5  2    f      rb     rail
 }
 lappend pmos_row {*}{
-    xsp   0.3  0.13 sc     ck     ts
-    xse   0.15 0.13 sc     en     rail
-    xrp   0.15 3    sd     sc     rail
-    xenp  0.15 0.13 enb    en     rail
-    xcbp  0.3  0.13 cb     sd     rail
-    xclp  0.6  0.13 clk    cb     rail
+    xenp  0.15 0.5  enb    en     rail
+    xcbp  0.15 0.5  cb     sd     rail
+    xclp  0.3  0.13 clk    cb     rail
 }
 foreach {phase other clock} {1 p2 clk 2 p1 cb} {
     set strings {}
@@ -224,21 +237,28 @@ foreach {phase other clock} {1 p2 clk 2 p1 cb} {
 lassign [device_row sg13_lv_pmos $pmos_row 2.0 $pmos_y top] pmos_left pmos_right
 
 # NMOS row
-# Bias units, the twelve starved units of the sharpener, the fast inverters and the latch pull-downs.
+# Bias units, the starved units of the sharpener, the fast inverters, the hold, snap and detector devices
+# and the latch pull-downs.
 set nmos_row {
     xbn   0.3  2    iphase iphase rail
     xbr1  0.3  2    rb     iphase join
     xbr2  0.3  2    join   iphase rail
-}
-for {set i 1} {$i <= 12} {incr i} {
-    lappend nmos_row xus$i 0.3 2 us iphase rail
+    xus1  0.3  2    us     iphase rail
+    xus2  0.3  2    us     iphase rail
+    xsn   0.15 0.13 sc     ck     us
+    xrn   0.15 0.13 sd     sc     rail
+    xfa   0.15 0.13 sc     sd     join
+    xfb   0.15 0.13 join   ck     rail
+    xfe   0.15 0.13 sc     e      join
+    xfg   0.15 0.13 join   ck     rail
+    xub   0.15 0.13 f      sc     join
+    xua   0.15 0.13 join   sd     rail
+    xdc   0.3  2    e      iphase rail
 }
 lappend nmos_row {*}{
-    xsn   0.3  0.13 sc     ck     us
-    xrn   0.15 3    sd     sc     rail
     xeni  0.15 0.13 enb    en     rail
     xcbn  0.15 0.13 cb     sd     rail
-    xcln  0.3  0.13 clk    cb     rail
+    xcln  0.15 0.13 clk    cb     rail
 }
 
 # Put each phase's pull-downs under the joint of its strings and stack, so that p1 and p2 stay short.
