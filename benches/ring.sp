@@ -10,7 +10,8 @@ Wake-up timer ring floor and top against 1/(RC)
 vsup vdd 0 {vdd}
 ven en_src 0 pwl(0 0 2u 0 2.005u {vdd})
 ren en_src en 1k
-vctl vctrl_src 0 0
+.param vctrl_top=0
+vctl vctrl_src 0 pwl(0 0 1u {vctrl_top})
 rctl vctrl_src vctrl 10k
 xref vdd 0 en vref s pbias iphase ready reference
 xring vdd 0 en vctrl pbias ck ring
@@ -74,7 +75,10 @@ end
 set r_s = "$&r_ohm"
 
 * top with vctrl at vdd
-alter vctl dc = $vdd_s
+* vctrl rises to vdd after the operating point, because the operating point with vctrl at vdd and en low
+* does not converge at ss, 0 C and bcs passives.
+alterparam vctrl_top = $vdd_s
+reset
 tran 20n 150u 0 5n
 meas tran tp1 when v(ck)=$half_s td=100u rise=1
 meas tran tp2 when v(ck)=$half_s td=100u rise=6
