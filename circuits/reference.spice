@@ -86,7 +86,7 @@ xoffn vn enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 * leave the loop far from its operating point.
 xkn k enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xkc k vss cap_cmim w=4u l=4u
-xkdet k vpg vdd vdd sg13_lv_pmos w=0.3u l=4u
+xkdet k vpg vdd vdd sg13_lv_pmos w=0.5u l=4u
 xsue sus enb vpg vdd sg13_lv_pmos w=0.3u l=0.13u
 xsu vn k sus vdd sg13_lv_pmos w=0.15u l=20u
 

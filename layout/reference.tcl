@@ -219,7 +219,7 @@ set lower_row {
     xenp   sg13_lv_pmos 60.0  18.55 {w 0.3 l 0.13}  enb   en    rail
     xsue   sg13_lv_pmos 62.5  18.55 {w 0.3 l 0.13}  sus   enb   vpg
     xsu    sg13_lv_pmos 75.0  18.56 {w 0.15 l 20}   vn    k     sus
-    xkdet  sg13_lv_pmos 89.0  18.55 {w 0.3 l 4}     k     vpg   rail
+    xkdet  sg13_lv_pmos 89.0  18.65 {w 0.5 l 4}     k     vpg   rail
     xoffp  sg13_lv_pmos 93.0  18.56 {w 0.15 l 1}    vpg   en    rail
     xrk    sg13_lv_pmos 96.5  18.56 {w 0.15 l 1}    rdet  en    rail
     xds    sg13_lv_pmos 99.5  18.6  {w 0.15 l 0.13} rdel  rdet  dsrc
