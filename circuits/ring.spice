@@ -56,7 +56,7 @@ xbp1 rb rb pb vdd sg13_lv_pmos w=0.5u l=2u
 xbp2 pb rb vdd vdd sg13_lv_pmos w=0.5u l=2u
 
 * stages
-* Each node carries a 10.2 fF cap_cmim, about four fifths of its schematic capacitance, so that the ring's
+* Each node carries a 10.6 fF cap_cmim, about four fifths of its schematic capacitance, so that the ring's
 * frequency per unit of current follows the corner of C as the locked frequency does. The drawn node wiring
 * adds 2.9 fF (7.5 fF on ck), and the extracted ring runs at 0.77 to 0.80 of the schematic frequency.
 * The top ratio moves by a factor of 1.2 from fast to slow, so a ring that ran slower than that would leave
@@ -68,90 +68,90 @@ xs1pb n1 en t1 vdd sg13_lv_pmos w=0.3u l=0.13u
 xs1na n1 ck u1 vss sg13_lv_nmos w=0.3u l=0.13u
 xs1nb u1 en b1 vss sg13_lv_nmos w=0.3u l=0.13u
 xs1n1 b1 vbn vss vss sg13_lv_nmos w=0.3u l=2u
-xs1c n1 vss cap_cmim w=2.55u l=2.55u
+xs1c n1 vss cap_cmim w=2.6u l=2.6u
 
 * stage 2
 xs2p1 t2 rb vdd vdd sg13_lv_pmos w=0.5u l=2u
 xs2p n2 n1 t2 vdd sg13_lv_pmos w=0.3u l=0.13u
 xs2n n2 n1 b2 vss sg13_lv_nmos w=0.3u l=0.13u
 xs2n1 b2 vbn vss vss sg13_lv_nmos w=0.3u l=2u
-xs2c n2 vss cap_cmim w=2.55u l=2.55u
+xs2c n2 vss cap_cmim w=2.6u l=2.6u
 
 * stage 3
 xs3p1 t3 rb vdd vdd sg13_lv_pmos w=0.5u l=2u
 xs3p n3 n2 t3 vdd sg13_lv_pmos w=0.3u l=0.13u
 xs3n n3 n2 b3 vss sg13_lv_nmos w=0.3u l=0.13u
 xs3n1 b3 vbn vss vss sg13_lv_nmos w=0.3u l=2u
-xs3c n3 vss cap_cmim w=2.55u l=2.55u
+xs3c n3 vss cap_cmim w=2.6u l=2.6u
 
 * stage 4
 xs4p1 t4 rb vdd vdd sg13_lv_pmos w=0.5u l=2u
 xs4p n4 n3 t4 vdd sg13_lv_pmos w=0.3u l=0.13u
 xs4n n4 n3 b4 vss sg13_lv_nmos w=0.3u l=0.13u
 xs4n1 b4 vbn vss vss sg13_lv_nmos w=0.3u l=2u
-xs4c n4 vss cap_cmim w=2.55u l=2.55u
+xs4c n4 vss cap_cmim w=2.6u l=2.6u
 
 * stage 5
 xs5p1 t5 rb vdd vdd sg13_lv_pmos w=0.5u l=2u
 xs5p n5 n4 t5 vdd sg13_lv_pmos w=0.3u l=0.13u
 xs5n n5 n4 b5 vss sg13_lv_nmos w=0.3u l=0.13u
 xs5n1 b5 vbn vss vss sg13_lv_nmos w=0.3u l=2u
-xs5c n5 vss cap_cmim w=2.55u l=2.55u
+xs5c n5 vss cap_cmim w=2.6u l=2.6u
 
 * stage 6
 xs6p1 t6 rb vdd vdd sg13_lv_pmos w=0.5u l=2u
 xs6p n6 n5 t6 vdd sg13_lv_pmos w=0.3u l=0.13u
 xs6n n6 n5 b6 vss sg13_lv_nmos w=0.3u l=0.13u
 xs6n1 b6 vbn vss vss sg13_lv_nmos w=0.3u l=2u
-xs6c n6 vss cap_cmim w=2.55u l=2.55u
+xs6c n6 vss cap_cmim w=2.6u l=2.6u
 
 * stage 7
 xs7p1 t7 rb vdd vdd sg13_lv_pmos w=0.5u l=2u
 xs7p n7 n6 t7 vdd sg13_lv_pmos w=0.3u l=0.13u
 xs7n n7 n6 b7 vss sg13_lv_nmos w=0.3u l=0.13u
 xs7n1 b7 vbn vss vss sg13_lv_nmos w=0.3u l=2u
-xs7c n7 vss cap_cmim w=2.55u l=2.55u
+xs7c n7 vss cap_cmim w=2.6u l=2.6u
 
 * stage 8
 xs8p1 t8 rb vdd vdd sg13_lv_pmos w=0.5u l=2u
 xs8p n8 n7 t8 vdd sg13_lv_pmos w=0.3u l=0.13u
 xs8n n8 n7 b8 vss sg13_lv_nmos w=0.3u l=0.13u
 xs8n1 b8 vbn vss vss sg13_lv_nmos w=0.3u l=2u
-xs8c n8 vss cap_cmim w=2.55u l=2.55u
+xs8c n8 vss cap_cmim w=2.6u l=2.6u
 
 * stage 9
 xs9p1 t9 rb vdd vdd sg13_lv_pmos w=0.5u l=2u
 xs9p n9 n8 t9 vdd sg13_lv_pmos w=0.3u l=0.13u
 xs9n n9 n8 b9 vss sg13_lv_nmos w=0.3u l=0.13u
 xs9n1 b9 vbn vss vss sg13_lv_nmos w=0.3u l=2u
-xs9c n9 vss cap_cmim w=2.55u l=2.55u
+xs9c n9 vss cap_cmim w=2.6u l=2.6u
 
 * stage 10
 xs10p1 t10 rb vdd vdd sg13_lv_pmos w=0.5u l=2u
 xs10p n10 n9 t10 vdd sg13_lv_pmos w=0.3u l=0.13u
 xs10n n10 n9 b10 vss sg13_lv_nmos w=0.3u l=0.13u
 xs10n1 b10 vbn vss vss sg13_lv_nmos w=0.3u l=2u
-xs10c n10 vss cap_cmim w=2.55u l=2.55u
+xs10c n10 vss cap_cmim w=2.6u l=2.6u
 
 * stage 11
 xs11p1 t11 rb vdd vdd sg13_lv_pmos w=0.5u l=2u
 xs11p n11 n10 t11 vdd sg13_lv_pmos w=0.3u l=0.13u
 xs11n n11 n10 b11 vss sg13_lv_nmos w=0.3u l=0.13u
 xs11n1 b11 vbn vss vss sg13_lv_nmos w=0.3u l=2u
-xs11c n11 vss cap_cmim w=2.55u l=2.55u
+xs11c n11 vss cap_cmim w=2.6u l=2.6u
 
 * stage 12
 xs12p1 t12 rb vdd vdd sg13_lv_pmos w=0.5u l=2u
 xs12p n12 n11 t12 vdd sg13_lv_pmos w=0.3u l=0.13u
 xs12n n12 n11 b12 vss sg13_lv_nmos w=0.3u l=0.13u
 xs12n1 b12 vbn vss vss sg13_lv_nmos w=0.3u l=2u
-xs12c n12 vss cap_cmim w=2.55u l=2.55u
+xs12c n12 vss cap_cmim w=2.6u l=2.6u
 
 * stage 13
 xs13p1 t13 rb vdd vdd sg13_lv_pmos w=0.5u l=2u
 xs13p ck n12 t13 vdd sg13_lv_pmos w=0.3u l=0.13u
 xs13n ck n12 b13 vss sg13_lv_nmos w=0.3u l=0.13u
 xs13n1 b13 vbn vss vss sg13_lv_nmos w=0.3u l=2u
-xs13c ck vss cap_cmim w=2.55u l=2.55u
+xs13c ck vss cap_cmim w=2.6u l=2.6u
 
 .ends ring

@@ -75,6 +75,7 @@ set vss_rail 13.0
 set stage_nmos_y 17.4
 set stage_vss_rail 15.8
 set cap_y 16.25
+set mim_side 2.6
 
 # Routing channel
 # Metal3 tracks between the bias rows. Every terminal rises or falls on metal2 to its net's track. The rb
@@ -212,10 +213,10 @@ proc via_stack {x y top} {
 # The MIM sits over the NMOS row below its node's track, and the node rises to its top plate at the
 # middle of the track, so the metal6 strap stays short.
 proc node_cap {stage x} {
-    global node_y cap_y cap_columns
+    global node_y cap_y cap_columns mim_side
     via_stack $x $node_y 5
     place xs${stage}c_top via $x $node_y N metalbot metal5 metaltop metal6
-    place xs${stage}c cap_cmim $x $cap_y N w 2.55 l 2.55 cap_surround 0
+    place xs${stage}c cap_cmim $x $cap_y N w $mim_side l $mim_side cap_surround 0
     rect metal6 [expr {$x - 0.82}] $cap_y [expr {$x + 0.82}] $node_y
     lappend cap_columns $x
 }
@@ -325,7 +326,7 @@ wire metal1 $rail_join $vss_rail $rail_join $stage_vss_rail
 # A metal5 band along the lower edge of the capacitors joins every bottom plate and drops to the vss rail
 # left of the stages.
 set cap_columns [lsort -real $cap_columns]
-set band_y [expr {$cap_y - 1.675}]
+set band_y [expr {$cap_y - $mim_side / 2.0 - 0.4}]
 rect metal5 [expr {$rail_join - 0.4}] [expr {$band_y - 0.2}] [expr {[lindex $cap_columns end] + 1.2}] [expr {$band_y + 0.2}]
 rect metal5 [expr {$rail_join - 0.4}] [expr {$vss_rail - 0.15}] [expr {$rail_join + 0.4}] [expr {$band_y + 0.2}]
 foreach level {4 3 2 1} {
