@@ -5,15 +5,15 @@ Wake-up timer phase generator current
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies and enables
-* The supplies ramp from zero and every run starts from that state (uic). With en low the ring and the
-* reference carry no bias, and the operating point of their floating nodes did not converge at ss and 0 C.
+* The supplies ramp from zero over 10 us and every run starts from that state (uic), because the operating
+* point with en low did not converge at ss and 0 C. A 2 us ramp stopped on 'timestep too small' at node s.
 * The phase generator has a supply of its own so that its current is read alone, and an enable of its own,
-* which the search run holds low.
-vsup vdd 0 pwl(0 0 2u {vdd})
-vph vdd_ph 0 pwl(0 0 2u {vdd})
-ven en_src 0 pwl(0 0 5u 0 5.005u {vdd})
+* which the search runs hold low.
+vsup vdd 0 pwl(0 0 10u {vdd})
+vph vdd_ph 0 pwl(0 0 10u {vdd})
+ven en_src 0 pwl(0 0 15u 0 15.005u {vdd})
 ren en_src en 1k
-vphen en_ph_src 0 pulse(0 {vdd} 5u 5n 5n 1 2)
+vphen en_ph_src 0 pulse(0 {vdd} 15u 5n 5n 1 2)
 rphen en_ph_src en_ph 1k
 
 * blocks
@@ -57,9 +57,10 @@ set wr_vecnames
 save v(vdd) v(ck) v(vctrl) v(vref) i(vrc) i(vcc)
 
 * search with the phase generator held off
-* With the phase generator off the block has no fast edge, so the search runs with a 50 ns step ceiling.
-alter @vphen[pulse] = [ 0 0 5u 5n 5n 1 2 ]
-tran 50n 260u 0 50n uic
+* With the phase generator off the block has no fast edge, so the search runs with a 10 ns step ceiling.
+* With a 50 ns ceiling the search stopped on 'timestep too small' at a ring node at fast.
+alter @vphen[pulse] = [ 0 0 15u 5n 5n 1 2 ]
+tran 50n 260u 0 10n uic
 
 * read R at vref and C
 meas tran vref_v avg v(vref) from=200u to=260u
@@ -129,8 +130,8 @@ end
 * The ring runs at that level alone for a few periods, and one secant step on the ramp's slope corrects
 * the level for the spread of frequency within the ramp's periods.
 * Values pass from one run to the next as strings, since each run starts a plot of its own.
-let tcheck = 60u + 5/f_rc
-let tstop = 80u + 14/f_rc
+let tcheck = 80u + 5/f_rc
+let tstop = 100u + 14/f_rc
 set lock_s = "$&vctrl_lock"
 set half_s = "$&half"
 set frc_s = "$&f_rc"
@@ -139,7 +140,7 @@ set tcheck_s = "$&tcheck"
 set tstop_s = "$&tstop"
 set vdd_s = "$&vdd_v"
 alter @vctrl[pulse] = [ $lock_s $lock_s 0 1n 1n 1 2 ]
-tran 50n $tcheck_s 0 50n uic
+tran 50n $tcheck_s 0 10n uic
 let tt = time
 let ck = v(ck)
 let n = length(tt)
@@ -165,14 +166,14 @@ echo "f_search_hz = $&f_check"
 echo "vctrl_v = $&vctrl_lock"
 
 * run the phase generator at that level
-* The record holds the start-up, two settling cycles and twelve cycles of 1/(RC). A 5 ns step ceiling
-* resolves the clock edges into the cells. With a 50 ns ceiling, trapezoidal integration rang on the cell
-* nodes every step and stopped at the first fast clock edge.
+* The record holds the start-up, two settling cycles and twelve cycles of 1/(RC). A 2 ns step ceiling keeps
+* the first attempt of each step across the snap of sc converging. With a 5 ns ceiling the run stopped on
+* 'timestep too small' at a clock edge at fast.
 set lock_s = "$&vctrl_lock"
-alter @vphen[pulse] = [ 0 $vdd_s 5u 5n 5n 1 2 ]
+alter @vphen[pulse] = [ 0 $vdd_s 15u 5n 5n 1 2 ]
 alter @vctrl[pulse] = [ $lock_s $lock_s 0 1n 1n 1 2 ]
 save v(vdd) v(clk) i(vph)
-tran 50n $tstop_s 0 5n uic
+tran 50n $tstop_s 0 2n uic
 let vdd = v(vdd)
 let clk = v(clk)
 let idd = -i(vph)

@@ -4,11 +4,12 @@ Wake-up timer phase generator over the ring range
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply and enable
-* The supply ramps from zero and each run starts from that state (uic), with en rising at 5 us with a 5 ns
-* edge through 1 kOhm. With en low the ring and the reference carry no bias, and the operating point of their
-* floating nodes did not converge at ss and 0 C. ngspice then fell back on a transient operating point.
-vsup vdd 0 pwl(0 0 2u {vdd})
-ven en_src 0 pwl(0 0 5u 0 5.005u {vdd})
+* The supply ramps from zero over 10 us and each run starts from that state (uic), with en rising at 15 us
+* with a 5 ns edge through 1 kOhm. With en low the ring and the reference carry no bias, the operating point
+* of their floating nodes did not converge at ss and 0 C, and ngspice fell back on a transient operating
+* point. A 2 us ramp stopped on 'timestep too small' at node s.
+vsup vdd 0 pwl(0 0 10u {vdd})
+ven en_src 0 pwl(0 0 15u 0 15.005u {vdd})
 ren en_src en 1k
 
 * blocks with their estimated wire loads
@@ -44,9 +45,10 @@ set wr_vecnames
 save v(vdd) v(ck) v(p1) v(p2)
 
 * run the ring at its floor
+* The record holds seven floor periods at ss and 0 C after the start-up.
 * A 5 ns step ceiling resolves the clock edges into the cells. With a 50 ns ceiling, trapezoidal
 * integration rings on the cell nodes every step and stops at the first fast clock edge.
-tran 20n 600u 0 5n uic
+tran 20n 760u 0 5n uic
 let vdd = v(vdd)
 let ck = v(ck)
 let p1 = v(p1)
@@ -56,9 +58,10 @@ wrdata floor.dat vdd ck p1 p2
 * run the ring at its top
 let top = v(vdd)[length(v(vdd)) - 1]
 alter vctl dc = $&top
-* A 5 ns step ceiling resolves the clock edges into the cells. With a 50 ns ceiling, trapezoidal
-* integration rings on the cell nodes every step and stops at the first fast clock edge.
-tran 20n 150u 0 5n uic
+* The record starts at 90 us, once the ring has reached its top, so that no start-up cycle counts. A 2 ns
+* step ceiling keeps the first attempt of each step across the snap of sc converging. With 5 ns the top run
+* stopped on 'timestep too small' at a snap at ss and 0 C.
+tran 20n 210u 90u 2n uic
 let vdd = v(vdd)
 let ck = v(ck)
 let p1 = v(p1)
