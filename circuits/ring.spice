@@ -14,7 +14,7 @@ xfl3 vbn pbias fs2 vdd sg13_lv_pmos w=1u l=32u
 * The control device pulls from a small PMOS diode, and a copy of five times its width feeds the starving diode.
 * One unit of the reference mirror feeds the diode and five feed the copy, so however hard vctrl drives, the
 * copy stops at five quarters of the R-branch current. That bounds the top frequency at 2.0 to 2.4 times the
-* locked frequency on the schematic and at 1.6 to 1.9 times on the drawn ring.
+* locked frequency on the schematic and at 1.55 to 1.9 times on the drawn ring.
 xlim1 w1 pbias vdd vdd sg13_lv_pmos w=1u l=32u
 xlim2 w3 pbias vdd vdd sg13_lv_pmos w=1u l=32u
 xlim3 w3 pbias vdd vdd sg13_lv_pmos w=1u l=32u
@@ -58,9 +58,9 @@ xbp2 pb rb vdd vdd sg13_lv_pmos w=0.5u l=2u
 * stages
 * Each node carries a 10.6 fF cap_cmim, about four fifths of its schematic capacitance, so that the ring's
 * frequency per unit of current follows the corner of C as the locked frequency does. The drawn node wiring
-* adds 2.9 fF (7.5 fF on ck), and the extracted ring runs at 0.77 to 0.80 of the schematic frequency.
-* The top ratio moves by a factor of 1.2 from fast to slow, so a ring that ran slower than that would leave
-* the 1.5 to 2.5 window on the schematic or on the drawn ring.
+* adds 2.9 fF (7.6 fF on ck), and the extracted ring runs at 0.77 to 0.81 of the schematic frequency.
+* The top ratio moves by a factor of 1.2 from fast to slow, so a drawn ring slower than about 0.76 of the
+* schematic would leave the 1.5 to 2.5 window on one side or the other.
 * stage 1, NAND with en, which stops the ring with n1 high
 xs1p1 t1 rb vdd vdd sg13_lv_pmos w=0.5u l=2u
 xs1pa n1 ck t1 vdd sg13_lv_pmos w=0.3u l=0.13u
