@@ -79,8 +79,8 @@ xcln clk cb vss vss sg13_lv_nmos w=0.15u l=0.13u
 * phase latch, p1 = nor(clk, p2, enb)
 * The pull-downs are minimum devices, so p1 falls within ns of the clock edge. The pull-up is a stack of
 * minimum devices ending in three parallel strings of two PMOS units: one and a half units lift p1 slowly
-* once p2 is low, which gives a gap of some 50 ns at ff and 70 C and some 100 ns at typical, while p1 still
-* reaches vdd/2 within a sixth of the ring's top period.
+* once p2 is low, which gives a gap of some 75 ns at ff and 70 C and some 140 ns at typical, while p1 still
+* reaches vdd/2 within a fifth of the ring's top period.
 xq1pe q1m1 enb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xq1pa q1m2 clk q1m1 vdd sg13_lv_pmos w=0.3u l=0.13u
 xq1pb q1m3 p2 q1m2 vdd sg13_lv_pmos w=0.3u l=0.13u

@@ -21,8 +21,27 @@ channel, and no clk glitch is left.
 every starved PMOS unit, and cut the pull-up current: p2 reached vdd/2 3.1 us after the ck edge at typical,
 against 0.86 us on the schematic. rb now takes the top track beside the static en.
 
-**Open point.** p1 and p2 still carry 13 fF and 10 fF of wiring, and the phases reach vdd/2 some 1.6 to
-1.8 us after their ck edge at typical, against 0.64 to 0.86 us on the schematic. The same deck on the
-extracted netlist without its wiring capacitors gives the schematic's timing, and without the extracted
-junction areas it does not, so the wiring is the cause. The edges rows are met, but the timer's phases_delay row holds the delay
-to a quarter of the ring's top period and has not been run on this layout.
+**Open point: slow phase rise after extraction.** The phases rise through one and a half starved PMOS units
+into p1 and p2, which carry 10 fF to 13 fF of wiring in the drawn block, so the rise that sets the delay
+from ck is two to three times slower than on the schematic. The same deck on the extracted netlist without
+its wiring capacitors gives the schematic's timing, and without the extracted junction areas it does not,
+so the wiring is the cause.
+
+| Corner | Edges bench delay, schematic (ns) | Edges bench delay, drawn (ns) | Quarter of the ring's top period (ns) |
+|---|---|---|---|
+| typ | 959 | 2414 | 1216 |
+| slow | 845 | 2490 | |
+| fast | 909 | 1903 | 766 |
+
+The edges bench drives ck with 1 us ramps at 100 kHz and 4 nA into iphase, so its delay is read against the
+top period only as an estimate. The timer's phases_range bench with the drawn netlist of the earlier layout
+(twelve sharpener units) gave a delay of 0.32 of the top period at typical and 0.23 at fast, against the
+limit of 0.25, with the gap and missed rows met. The drawn phase generator therefore misses the
+phases_delay row at typical. The edges rows of the block's own configuration (missed and gap) pass on the
+drawn netlist at every corner. A shorter p1 and p2, or more pull-up units at the same bias, is the next step.
+
+The delays of the schematic come from the edges bench of the block configuration run with --schematic. The
+drawn delays come from the block's sign-off run of this revision. The top periods come from the phases_range
+bench of the timer configuration on the schematic (typ and fast). The phases_range figures of the drawn
+netlist come from ngspice runs of a copy of that bench with the extracted netlist in place of the
+schematic, made while designing.

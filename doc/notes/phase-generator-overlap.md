@@ -13,3 +13,7 @@ The block's current is set by crowbar charge in the sharpener and the regenerati
 (about 70 fC per cycle each at 70 kHz). A six-transistor Schmitt trigger in place of the regenerative
 inverter drew two to four times more. Twelve sharpener units with a 3 um long regenerative stage gave the
 least sum of those tried, 25.0 nA at 100 kHz in the phases_current bench against the 25 nA line.
+
+The sharpener and regenerative stage described here were later replaced, because their crowbar current at
+ff and 70 C was several times the 25 nA line. The note 'Phase generator: supply current at the fast corner'
+describes the present design.
