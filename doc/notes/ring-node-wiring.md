@@ -48,8 +48,9 @@ ring/ext_v11_typ, ring/ext_v11_slow and ring/ext_v11_fast), and the last column 
 bench on the schematic and the extracted netlist (run folder ring/var/v11). The 2.6 um MIM was chosen over
 2.55 um, where the schematic top reached 2.46 at ff, 1.08 V and 70 C, within 2% of its bound.
 
-At the crossings the schematic gives 0.194 / 2.38 at ff, 1.08 V and 70 C with bcs passives, and 0.138 / 2.24
-at ss with bcs passives, from ngspice runs of copies of the ring bench (run folder ring/cross). The block bench
+At the crossings the schematic gives 0.194 / 2.38 at ff, 1.08 V and 70 C with bcs passives, 0.138 / 2.24 at
+ss with bcs passives and 0.212 / 2.13 at ff with wcs passives, from ngspice runs of copies of the ring bench
+(run folder ring/cross). The block bench
 puts the drawn ring at 0.77 to 0.81 of the schematic there.
 
 ## Cost
