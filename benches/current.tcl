@@ -74,8 +74,9 @@ proc run_ngspice {deck log} {
 set deck [open $run/lock_core.sp w]
 puts $deck [bench_top "Wake-up timer lock before the current window" $root/build/logic/wake_logic_cosim.spice \
     "pwl(0 0 5u 0 5.005u {vdd})"]
-puts $deck ".control
-tran 50n 1.2m 0 10n
+puts $deck ".option chgtol=1e-16
+.control
+tran 50n 1.2m 0 5n
 wrnodev core_state.ic
 .endc
 .end"

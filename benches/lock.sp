@@ -32,12 +32,17 @@ xrc rc 0 0 timing_resistor_copy
 vcc cc 0 pwl(0 0 300u 0 301u 0.07)
 xcc cc 0 timing_capacitor_copy
 
+.option chgtol=1e-16
+
 .control
 set num_threads=1
 save v(vdd) v(en) v(xdut.clk) v(xdut.p1) v(xdut.p2) v(xdut.vref) v(wake) v(xdut.preset) v(xdut.ready) i(vrc) i(vcc)
 save v(xdut.vctrl) v(xdut.xcore.xamplifier.da) v(xdut.xcore.vsample) v(xdut.xcore.s)
-* A 5 ns step ceiling resolves the snap of the phase generator's regenerative stage. With 20 ns the solver
-* stopped on 'timestep too small' at a snap at fast (84 us) and at typical (1.3 ms).
+* A 5 ns step ceiling and a charge tolerance of 0.1 fC. The transistor model restarts a rejected step from the
+* failed Newton iterate, so a first attempt that fails across a snap of the phase generator stops the run.
+* The ceiling keeps that first attempt short, and the tolerance lets the error estimate shrink the steps inside
+* the snap. With either alone the fast corner stopped (at 243 us with 5 ns, at 124 us and 238 us with 20 ns
+* and 10 ns ceilings and the tolerance).
 tran 20n 1.5m 0 5n
 
 * resistor at each level, then at the vref of the run
