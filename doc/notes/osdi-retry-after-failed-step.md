@@ -1,0 +1,52 @@
+# Solver stops at fast edges with the OSDI transistor model
+
+## What was seen
+
+The lock bench at fast stopped on 'timestep too small' with the step cut down to 6.25e-21 s. A copy of the
+bench that saved every node from 185 us showed the stop at 243.316 us, in the middle of the snap of the phase
+generator's sharpener. Node sd fell by 12, 20, 30, 40, 50, 80 and 210 mV in successive 5 ns steps, and cb began
+to rise, while every step stayed at the 5 ns ceiling. The next step failed to converge and every retry failed
+with it, down to the smallest step. The same copy with `itl4=100` stopped at exactly the same time, so more
+Newton iterations do not help, and the stop time repeats exactly for one circuit, so it is not noise.
+
+## Cause
+
+The kit's transistors are PSP 103 loaded as OSDI models. The OSDI load routine of ngspice 45 evaluates every
+device at the previous Newton iterate (CKTrhsOld) in every mode. It ignores the predictor mode that ngspice
+sets after a rejected step, in which the built-in device models restart from voltages extrapolated from the
+last accepted points. After a failed Newton solve ngspice cuts the step by 8 and retries, but CKTrhsOld still
+holds the last iterate of the failed solve. The retry therefore starts from that iterate, which after a
+diverging solve across a snap is far from any solution, and the PSP code has no voltage limiting ($limit) to
+pull it back. Every retry fails the same way until the step reaches its floor.
+
+A stop can therefore happen only where the first attempt at a step fails. That is a step that crosses the
+onset of a fast edge. The truncation error estimate does not shrink the step ahead of the edge, because the
+edge starts within one step from a slow ramp.
+
+## What was done
+
+A step ceiling lowers the chance that the first attempt across an edge fails, and a charge tolerance small
+enough for femtofarad nodes (chgtol of 0.1 fC against the default 10 fC) lets the truncation error shrink the
+step inside an edge once it has begun. Copies of the lock bench at fast, run to 800 us:
+
+| Setting | Result | CPU time |
+|---|---|---|
+| 5 ns ceiling | stop at 243.3 us | |
+| 5 ns ceiling, itl4 = 100 | stop at 243.3 us | |
+| 20 ns ceiling, chgtol 0.1 fC | stop at 123.8 us | |
+| 10 ns ceiling, chgtol 0.1 fC | stop at 237.7 us | |
+| 2 ns ceiling | no stop | 1168 s |
+| 5 ns ceiling, chgtol 0.1 fC | no stop | 685 s |
+
+The lock, supply and current benches now run with a 5 ns ceiling and chgtol of 0.1 fC. With the circuits of
+that time the whole lock run of 1.5 ms then ended without a stop at typical (1019 s), slow (893 s) and fast
+(1148 s). After the ring and the phase generator were changed, fast ran to its end again (1175 s) but typical
+stopped at 981 us, and the supply bench stopped at 237 us. The setting lowers the rate of stops but does not
+remove them, so every long run still has to be read for a stop.
+
+The window of the current bench, with the wake logic on transistors, stops at the first edges of clk, where
+the flip-flops of the logic regenerate within one step. A copy of that window with a 1 ns ceiling ran two
+cycles without a stop but took 976 s of CPU time for 25 us, so ten cycles would take about an hour.
+
+The figures in this note come from ngspice runs of copies of the lock and current benches made while
+designing, and from the ngspice 45 source of the OSDI load and transient routines.
