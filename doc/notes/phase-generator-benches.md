@@ -34,16 +34,18 @@ The first two runs have no fast edge and take a 10 ns step ceiling. With 50 ns t
 
 | Corner | 1/(RC) (kHz) | clk in the current run (kHz) |
 |---|---|---|
-| typ | 100.0 | |
-| slow | 68.4 | |
-| fast | 163.6 | |
+| typ | 100.0 | 100.4 |
+| slow | 68.4 | 69.4 |
+| fast | 163.6 | 164.0 |
 
 ## Records and step ceilings
 
 With 9.8 fF of MIM on each ring node the floor at ss and 0 C is near 10 kHz, so the floor record of the
-range bench is 760 us, which holds the two start-up cycles and five counted ones. The ring then takes
+range bench is 700 us, which holds the two start-up cycles and five counted ones. The ring then takes
 some 60 us to reach its top after enable, and cycles counted during that time gave delays of a quarter
-of the final period at typical. The top record is therefore saved from 90 us on.
+of the final period at typical. The top record is therefore saved from 85 us to 135 us, eight periods
+at the top at ss and 0 C. The bench then takes about 9 minutes at ss and 0 C on this machine, close to
+its 10-minute limit, which a run with a 760 us floor and a 210 us top record exceeded.
 
 The runs with the phase generator at speed have snaps of sc, clock edges and phase edges within one step.
 With a 5 ns ceiling the current run stopped on 'timestep too small' at a clock edge at fast (139 us), and
@@ -55,6 +57,17 @@ ran to its end, since a 2 ns floor run would not fit the bench's time.
 The current bench of the first cut stopped at fast at the clock edge as well, while sd crossed and cb
 began to fall, with the ring at 245 kHz. Saving every node up to that stop showed sc crossing the
 regenerative stage over 100 ns with 1 uA to 2 uA of crowbar current.
+
+## Crossings
+
+The block's edges bench (4 nA into iphase, ck at 100 kHz with 1 us ramps) ran once on the schematic at each
+crossing of the corners.
+
+| Crossing | Missed periods | Gap (ns) | Delay from ck (ns) |
+|---|---|---|---|
+| ff, 1.08 V, 70 C, bcs passives | 0 | 111.9 | 815 |
+| ss, 1.08 V, 0 C, bcs passives | 0 | 128.9 | 843 |
+| ff, 1.32 V, 70 C, wcs passives | 0 | 101.2 | 907 |
 
 The figures in this note come from ngspice runs of copies of the benches made while designing and from runs
 of the two benches of the timer configuration, not from a whole sign-off run.

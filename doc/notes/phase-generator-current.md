@@ -49,8 +49,9 @@ on the gates of its units, and the phases did not start until it had, so the dio
 
 | Run | typ | slow | fast |
 |---|---|---|---|
-| first cut, phases_current (nA) | 24.8 | 8.3 | 90.8 |
-| this design, phases_current (nA) | | | |
+| first cut, phases_current (nA) | 24.8 | 8.3 | 90.8 (at 170 kHz) |
+| this design, phases_current (nA) | 9.24 | 5.41 | 22.31 |
+| this design, clk (kHz) | 100.4 | 69.4 | 164.0 |
 
 The first-cut figures and the breakdown come from ngspice runs of copies of the benches made while
 designing. The figures of this design come from runs of the phases_current bench of the timer
