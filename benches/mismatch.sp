@@ -27,13 +27,18 @@ vout vctrl 0 0.2
 xring vdd 0 0 vctrl pbias ck ring
 xph vdd 0 0 iphase ck p1 p2 clk phases
 
-.nodeset v(pbias)={vdd-0.4} v(xref.vn)=0.1 v(xref.vc)={vdd-0.7} v(xref.k)={vdd}
+.nodeset v(pbias)={vdd-0.35} v(xref.vn)=0.12 v(xref.vc)={vdd-0.64} v(xref.k)={vdd} v(vref)=0.08
 
 .control
 set num_threads=1
 save all
 
 * mirror ratio and the load diode voltage
+* Where Newton, gmin and source stepping all fail, the operating point comes from a 300 us transient from
+* power-up, long enough for the start-up branch to fire and the mirror gate to settle (the 10 us default left
+* the reference half started, with the ratio off by 56%). Its 50 ns step got through at ss and 0 C where a
+* 100 ns step stopped.
+optran 1 1 1 50n 300u 0
 op
 let ir = abs(i(ecopy))
 let mirror_error = i(vconv)/ir - 1
@@ -42,15 +47,41 @@ let da_v = v(xamp.da)
 set vref_s = "$&vref_v"
 set da_s = "$&da_v"
 set error_s = "$&mirror_error"
-let from = vref_v - 0.01
-let to = vref_v + 0.01
-set from_s = "$&from"
-set to_s = "$&to"
 
 * amplifier input offset with vctrl at da
+* vsample is set by secant steps on the output current, each an operating point of its own, so that every
+* step has the same fallback as the first. A DC sweep solves its first point without it, and at ss and 0 C that
+* point failed for some samples. Two points 2 mV either side of vref, then three secant steps.
 alter vout dc = $da_s
-dc vin $from_s $to_s 1e-5
-meas dc crossing when i(vout)=0
+let x = vref_v - 0.002
+set x0_s = "$&x"
+alter vin dc = $x0_s
+op
+let y = i(vout)
+set y0_s = "$&y"
+let x = $vref_s + 0.002
+set x1_s = "$&x"
+alter vin dc = $x1_s
+op
+let y = i(vout)
+set y1_s = "$&y"
+repeat 3
+  let dy = $y1_s - $y0_s
+  if abs(dy) > 0
+    let x = $x1_s - $y1_s*($x1_s - $x0_s)/dy
+    set x2_s = "$&x"
+    alter vin dc = $x2_s
+    op
+    let y = i(vout)
+    set x0_s = "$x1_s"
+    set y0_s = "$y1_s"
+    set x1_s = "$x2_s"
+    set y1_s = "$&y"
+  end
+end
+let crossing = $x1_s
+let residual = $y1_s
+echo "residual_a = $&residual"
 let offset = crossing - $vref_s
 let offset_mv = 1000*offset
 let mirror_error_pct = 100*$error_s

@@ -28,8 +28,18 @@ the band 40 us later.
 | xkdet | 1 um by 2 um | 0.5 um by 4 um | four times weaker, so k rises only once vpg is near its final level |
 | xcr | none | 36 um by 36 um cap_cmim on vref | absorbs the amplifier steps |
 
-Once k is at vdd, the gate of xsu sits 0.4 V to 0.6 V above its source, so the start-up branch leaks nothing
-into vpg. The mirror bench confirms that the ratio did not move (mirror_ratio below).
+Once k is at vdd, the gate of xsu sits 0.4 V to 0.6 V above its source, so its channel leaks nothing from
+vpg. The ratio figures with the previous start-up branch and with this one, on the same other circuits:
+
+| figure | previous | now |
+|---|---|---|
+| mirror_ratio, fast, 1.08 V | -0.391% | -0.377% |
+| mirror_ratio, typ, 1.2 V | -0.102% | -0.087% |
+| iconv_ratio, fast | 0.515% | 0.546% |
+| iconv_ratio, crossing x3 (ff, 1.32 V, 70 C, wcs passives) | 0.723% | 0.776% |
+
+The iconv_ratio moves by up to 0.05 points at ff and 70 C, about 8 pA, which is the gate current of the two
+start-up devices now tied to vpg. It stays well inside 1%.
 
 The capacitor on vref holds vref near twice its final value when xsu releases, so ir drops to about 40% for
 a while after the release. The loop recovers from that sooner than it did from the early release, because
@@ -53,4 +63,5 @@ The figures after the fix come from scratch signoff sim runs of the startup benc
 st3_typ, st3_fast). Before the fix, slow comes from a scratch signoff sim run (base_slow) and typical from a
 run.sh copy of the bench (st_typ_10n). The design choices rest on ngspice runs of copies of the enable case
 (p0_slow to p6_slow, p5_typ, p6_typ, p6_fast) and the supply ramp case (r6_slow, r6_typ). None of these is a
-sign-off run.
+sign-off run. The ratio figures come from run.sh copies of the mirror and iconv benches (mc_base_fast,
+mc_new_fast, mc_base_typ, ic_base_fast, icb_x3, ic_x3, and mdbg_v1 for the present typical point).
