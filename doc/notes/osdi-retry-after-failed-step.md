@@ -50,3 +50,40 @@ cycles without a stop but took 976 s of CPU time for 25 us, so ten cycles would 
 
 The figures in this note come from ngspice runs of copies of the lock and current benches made while
 designing, and from the ngspice 45 source of the OSDI load and transient routines.
+
+## Stress runs of the phase generator
+
+To see the rate of stops without a 1.5 ms lock run, the phases_range deck was copied with the ring at a fixed
+vctrl (0.25 V, or vdd for the top) and run for 1 ms with the lock bench's settings (5 ns ceiling, chgtol of
+0.1 fC). Four of five such runs stopped, at 101 us to 394 us, and only slow at 0.25 V ran through. With
+`set ngdebug` every retry after the first failure reports a NaN node voltage, so once the failed iterate
+holds a NaN no smaller step can recover.
+
+Every stop that was read (typical at 0.25 V, three circuit variants) sat at the same event: ck rising, sc
+falling from vdd, and the edge detector node e rising from a few mV below vss, with the stack node fe of the
+snap path crossing vss. At slow in the lock bench the stop sat at the mirror event on f. These changes, each
+run at typical with vctrl 0.25 V and most of them also at the top and at slow, all still stopped:
+
+| Change | First stop |
+|---|---|
+| none | 110.6 us |
+| 5 fF on e and f | 153 us |
+| 10 fF on sc | 262 us |
+| 2 um long snap devices, 1 um long detector feet | 384 us |
+| both of the above | 57 us |
+| 100 GOhm from each stack node to its rail | 247 us |
+| stack order of the snap paths swapped | 683 us (top: 64 us, slow top: 96 us) |
+| 2 ns ceiling | 79 us |
+| gear, gear with reltol 1e-4, KLU, reltol 1e-4, xmu 0.5 | 49 us to 550 us |
+| itl4 of 3 or 5 | 110.6 us, the same instant |
+| gmin 1e-10 | the same instants as without |
+| rshunt 1e12, 1e11 | 578 us, 97 us |
+| ideal 5 MOhm in place of the rhigh resistor | 86 us |
+| the phase generator of the first redraw | 59 us |
+
+No setting and no change of the phase generator that was tried removes the stops. They are left as a
+limitation of ngspice 45 with the kit's PSP model. Each long run of the timer is read for a stop, and a row
+that has no value from it stays pending with the time of the stop.
+
+The stress figures come from ngspice runs of copies of the phases_range deck made while designing (stress
+folder of the scratch runs), not from a sign-off run.
