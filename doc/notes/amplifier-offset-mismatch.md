@@ -101,5 +101,13 @@ The gate capacitance and phase come from scratch AC runs of the block with 8 nA 
 the gate is now about 0.48 pF, over a third of C_H1 (0.40 pF), and the hold pole moves from about 0.24 to
 0.28. The lower mirror pole on da and the hold pole are not yet covered by a loop margin figure.
 
+## Start-up bench at fast
+
 The gate of xin2 on vref is four times larger, so steps of the tail node during acquisition couple about three
-times more charge into vref than in the start-up note on amplifier steps.
+times more charge into vref than in the start-up note on amplifier steps. The startup bench was run at fast
+only (run a3_startup). ngspice stopped on 'timestep too small' at 348.7 us of the 400 us record, at node
+en_ramp, so the row gives no value there. The same deck with the former amplifier in its cells runs to 400 us
+(scratch folder su_old). The figure script run by hand on the record up to the stop gives a start-up time of
+43.6 us in the enable case, against 23.2 us with the former amplifier, with ir dipping further after the
+reference has settled (26.9 nA against 27.1 nA at 50 us, final 27.6 nA). The stop was not traced, and typ and
+slow were not run. Those corners had the larger dips before the change.
