@@ -34,11 +34,11 @@ set num_threads=1
 save all
 
 * mirror ratio and the load diode voltage
-* Where Newton, gmin and source stepping all fail, the operating point comes from a 300 us transient from
-* power-up, long enough for the start-up branch to fire and the mirror gate to settle (the 10 us default left
-* the reference half started, with the ratio off by 56%). Its 50 ns step got through at ss and 0 C where a
-* 100 ns step stopped.
-optran 1 1 1 50n 300u 0
+* Where Newton, gmin and source stepping all fail, the operating point comes from a 1.5 ms transient from
+* power-up. The start-up branch must fire and the mirror gate and the amplifier's load diode must settle:
+* the 10 us default left the reference half started, with the ratio off by 56%, and after 300 us the load
+* diode at slow was still 1.3 mV off. 200 ns steps give the same point as 50 ns steps within 0.2 uV.
+optran 1 1 1 200n 1.5m 0
 op
 let ir = abs(i(ecopy))
 let mirror_error = i(vconv)/ir - 1

@@ -35,3 +35,12 @@ All 150 samples give a value (run mm4, `signoff sim` of the mismatch bench at ty
 | fast | 0.609% | 0.938 mV | 1.15% | -3.4% to +3.4% |
 
 The mismatch row (8%) is met at every corner. The budget line of 4% is missed at slow and by a little at typical.
+
+## Later change
+
+With the larger amplifier load, 14 of 50 samples at slow fell back on the transient, and after 300 us the
+load diode voltage da was still 1.3 mV from its final value, which shifted their offset by about 1 mV (sample
+43: -1.68 mV, and -0.70 mV once settled). The fallback now runs for 1.5 ms with 200 ns steps. On sample 43 it
+gives da within 0.2 uV of a 1.5 ms run with 50 ns steps, and it also gets through sample 7, where a 300 us
+run with 100 ns steps had stopped. These figures come from ngspice runs of copies of the sample decks (m43,
+s7).
