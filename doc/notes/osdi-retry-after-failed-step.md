@@ -81,6 +81,16 @@ run at typical with vctrl 0.25 V and most of them also at the top and at slow, a
 | ideal 5 MOhm in place of the rhigh resistor | 86 us |
 | the phase generator of the first redraw | 59 us |
 
+| gate current of the kit's PSP model off (swigate 0 for both types), diagnostic copy of the models only | no stop in 1 ms, typical at 0.25 V and slow at the top |
+| gate current off for NMOS only, or for PMOS only | 189 us and 195 us, or 95 us at slow |
+
+The last two rows locate the NaN. With the gate current of both transistor types switched off in a scratch
+copy of the model parameters, both runs went through 1 ms, and the retries after a failed step recovered as
+they should. The gate-channel current of PSP 103 divides by a slope that goes to zero where its quadratic in
+the oxide field is clamped (GC3 is negative in the kit), which a diverged iterate with volts across an oxide
+can reach, so the NaN most likely comes from there. The product keeps the kit's models unchanged, because gate
+current sets the amplifier offset and the hold droop at 70 C, so this is a diagnosis and not a fix.
+
 No setting and no change of the phase generator that was tried removes the stops. They are left as a
 limitation of ngspice 45 with the kit's PSP model. Each long run of the timer is read for a stop, and a row
 that has no value from it stays pending with the time of the stop.
