@@ -80,7 +80,6 @@ run at typical with vctrl 0.25 V and most of them also at the top and at slow, a
 | rshunt 1e12, 1e11 | 578 us, 97 us |
 | ideal 5 MOhm in place of the rhigh resistor | 86 us |
 | the phase generator of the first redraw | 59 us |
-
 | gate current of the kit's PSP model off (swigate 0 for both types), diagnostic copy of the models only | no stop in 1 ms, typical at 0.25 V and slow at the top |
 | gate current off for NMOS only, or for PMOS only | 189 us and 195 us, or 95 us at slow |
 
