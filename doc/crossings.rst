@@ -1,0 +1,106 @@
+Crossings
+=========
+
+The crossings join the process of one extreme corner to the supply, temperature or passives of the other.
+They are not corners of the locked configuration, so ``make crossings`` writes a configuration that adds them
+on top of the timer's and runs the shortest bench of each block there, on the schematic. The limits are the
+rows of the timer configuration.
+
+.. list-table:: Crossing corners
+   :header-rows: 1
+
+   * - Name
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - x1
+     - ff
+     - 1.08 V
+     - 70 C
+     - bcs
+   * - x2
+     - ss
+     - 1.08 V
+     - 0 C
+     - bcs
+   * - x3
+     - ff
+     - 1.32 V
+     - 70 C
+     - wcs
+
+The figures below come from one ``make crossings`` run on the circuits with the 80 um2 amplifier pair
+(build/crossings/run, Dec 25, 03:14 to 03:27). "Stop" means that ngspice stopped on 'timestep too small'
+before the bench ended, so the bench gave no value. The note on solver stops from the OSDI transistor model
+gives their cause.
+
+.. list-table:: Results
+   :header-rows: 1
+
+   * - Row
+     - x1
+     - x2
+     - x3
+     - Limit
+     - State
+   * - mirror_ratio, worst over 1.08 V to 1.32 V
+     - -0.30%
+     - -0.15%
+     - -0.41%
+     - ±0.5%
+     - met
+   * - mirror_cascode
+     - -0.63 mV
+     - -0.27 mV
+     - -0.70 mV
+     - ±50 mV
+     - met
+   * - ring_floor
+     - 0.194
+     - 0.138
+     - 0.212
+     - 0.5 max
+     - met
+   * - ring_top
+     - 2.38
+     - 2.24
+     - 2.13
+     - 1.5 to 2.5
+     - met
+   * - hold_droop
+     - 0.114%
+     - 0.044%
+     - 0.146%
+     - 0.3%
+     - met
+   * - amplifier_offset
+     - -0.75 mV
+     - -0.10 mV
+     - +0.81 mV
+     - ±0.4 mV
+     - missed at x1 and x3
+   * - phases_current
+     - 19.0 nA
+     - stop at 138 us
+     - stop at 216 us
+     - 25 nA
+     - met at x1, no value at x2 and x3
+   * - phases_range (missed, gap, delay)
+     - stop at 92 us
+     - stop at 428 us
+     - 0, 99 ns, 0.12
+     - 0, 20 ns, 0.25
+     - met at x3, no value at x1 and x2
+   * - startup_time
+     - stop at 28 us
+     - 73.5 us
+     - stop at 315 us
+     - 100 us
+     - met at x2, no value at x1 and x3
+
+The amplifier misses its offset row at both ff and 70 C crossings. Its systematic offset at 70 C comes from the
+gate current of the load, which the return device xgi cancels at the fast corner only. The return follows
+vdd minus da while the load current follows da, so at 1.08 V the offset is negative and with the wcs resistor
+(lower bias current) it is positive. The crossings stay in the pending list under crossings until the
+return tracks both.
