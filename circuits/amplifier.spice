@@ -19,36 +19,32 @@ xt1 tail pbias vdd vdd sg13_lv_pmos w=1u l=32u
 xt2 tail pbias vdd vdd sg13_lv_pmos w=1u l=32u
 
 * PMOS input pair
-* 4 um by 20 um a side, 80 um2, brings the pair's share of the random offset from about 0.73 mV to 0.35 mV.
-* The cost is the gate on vsample, about 155 fF against 50 fF, and four times the gate current there, which
-* droops vsample between samples. vsample drives the diode side, so vctrl rises while vsample is above vref.
-* The layout draws each side as four 1 um units in common-centroid rows. One wide device is kept here because
-* the operating point of the offset bench at ss and 0 C failed with four parallel units and fell back to a
-* half-started reference.
-xin1 da vsample tail vdd sg13_lv_pmos w=4u l=20u
-xin2 vctrl vref tail vdd sg13_lv_pmos w=4u l=20u
+* 20 um2 each keeps their share of the random offset near 0.7 mV. A larger gate would add to the gate current,
+* about 5 pA at 70 C, that droops vsample between samples. vsample drives the diode side, so vctrl rises while
+* vsample is above vref.
+xin1 da vsample tail vdd sg13_lv_pmos w=1u l=20u
+xin2 vctrl vref tail vdd sg13_lv_pmos w=1u l=20u
 
 * NMOS mirror load
-* Four 1.5 um by 60 um units in series on each side, 360 um2, which brings the load's share of the offset from
-* about 0.37 mV to 0.25 mV. The ratio of 1/160 is that of the ring control device, so the lock level of vctrl
-* still follows the load diode voltage da over the corners. The gate current of these devices at 70 C is
-* drawn from da and about balances that of the ring control device on vctrl.
-xld1a da da la1 vss sg13_lv_nmos w=1.5u l=60u
-xld1b la1 da la2 vss sg13_lv_nmos w=1.5u l=60u
-xld1c la2 da la3 vss sg13_lv_nmos w=1.5u l=60u
-xld1d la3 da vss vss sg13_lv_nmos w=1.5u l=60u
-xld2a vctrl da lb1 vss sg13_lv_nmos w=1.5u l=60u
-xld2b lb1 da lb2 vss sg13_lv_nmos w=1.5u l=60u
-xld2c lb2 da lb3 vss sg13_lv_nmos w=1.5u l=60u
-xld2d lb3 da vss vss sg13_lv_nmos w=1.5u l=60u
+* Four 1 um by 40 um units in series on each side, 160 um2 for matching. The ring control device has the same
+* current density, so the lock level of vctrl follows the load diode voltage da over the corners. The gate
+* current of these devices at 70 C is drawn from da and about balances that of the ring control device on vctrl.
+xld1a da da la1 vss sg13_lv_nmos w=1u l=40u
+xld1b la1 da la2 vss sg13_lv_nmos w=1u l=40u
+xld1c la2 da la3 vss sg13_lv_nmos w=1u l=40u
+xld1d la3 da vss vss sg13_lv_nmos w=1u l=40u
+xld2a vctrl da lb1 vss sg13_lv_nmos w=1u l=40u
+xld2b lb1 da lb2 vss sg13_lv_nmos w=1u l=40u
+xld2c lb2 da lb3 vss sg13_lv_nmos w=1u l=40u
+xld2d lb3 da vss vss sg13_lv_nmos w=1u l=40u
 
 * gate current balance
-* The load gates draw their gate current from da, about 2.3 times the 130 pA at the fast corner of the former 160 um2 load, while
-* the ring's control device draws much less from vctrl, which would put the offset near -0.9 mV there. This
-* PMOS, gate on da and the rest on vdd, returns hole tunnelling current into da, in step with the load gate
-* current over the corners because both follow the oxide. 0.6 um2 centres the fast corner's offset band about
-* zero (0.15 um2 with the 160 um2 load), and a gate on da adds nothing to the output conductance at vctrl.
-xgi vdd da vdd vdd sg13_lv_pmos w=0.53u l=1u
+* The load gates draw their gate current from da, about 130 pA at the fast corner, while the ring's control
+* device draws less from vctrl, which lowered the offset to -0.41 mV there. This PMOS, gate on da and the rest
+* on vdd, returns hole tunnelling current into da: about 30 pA at ff and 70 C, 6 pA at typical and 1 pA at
+* slow, in step with the load gate current over the corners because both follow the oxide. 0.15 um2 sets
+* the fast corner's offset band about zero, and a gate on da adds nothing to the output conductance at vctrl.
+xgi vdd da vdd vdd sg13_lv_pmos w=0.15u l=1u
 
 * loop capacitor C_L of 7.8 pF
 xcl vctrl vss cap_cmim w=72u l=72u

@@ -93,65 +93,61 @@ proc trunk_end {net x} {
 }
 
 # Substrate rails and bars
-set rail_bottom -3.5
+set rail_bottom 1.0
 set rail_load 23.0
-set rail_cap 62.6
-set load_bar -18.55
-ptie [expr {$load_bar + 0.05}] [expr {$rail_bottom - 0.15}] 73.3 [expr {$rail_bottom + 0.15}]
-ptie [expr {$load_bar + 0.05}] [expr {$rail_load - 0.15}] 73.3 [expr {$rail_load + 0.15}]
+set rail_cap 50.6
+ptie 1.5 [expr {$rail_bottom - 0.15}] 73.3 [expr {$rail_bottom + 0.15}]
+ptie 1.5 [expr {$rail_load - 0.15}] 73.3 [expr {$rail_load + 0.15}]
 ptie 1.5 [expr {$rail_cap - 0.15}] 73.3 [expr {$rail_cap + 0.15}]
-rect metal1 $load_bar $rail_bottom [expr {$load_bar + 0.3}] $rail_load
-rect metal1 1.45 $rail_load 1.75 $rail_cap
+rect metal1 1.45 $rail_bottom 1.75 $rail_cap
 rect metal1 48.65 $rail_bottom 48.95 $rail_load
 rect metal1 73.05 $rail_bottom 73.35 $rail_load
 
 # Load units
-# One column of 1.5 um by 60 um units in the order 1a 2a 2b 1b 1c 2c 2d 1d, which puts both series chains on
-# one centroid, with a dummy at each end. The column reaches left of the block's other rows, and its left
-# trunks and substrate bar sit beyond it. Chain nodes join on short metal2 trunks at both sides, and the gate
+# One column of 1 um by 40 um units in the order 1a 2a 2b 1b 1c 2c 2d 1d, which puts both series chains on
+# one centroid, with a dummy at each end. Chain nodes join on short metal2 trunks at both sides, and the gate
 # trunk down the middle rises to the da track.
-set load_x 16.0
-set load_row0 -1.5
-set load_pitch 2.5
+set load_x 26.0
+set load_row0 3.0
 set load_order {dummy xld1a xld2a xld2b xld1b xld1c xld2c xld2d xld1d dummy}
 array set load_nets {
     xld1a {da la1} xld2a {vctrl lb1} xld2b {lb2 lb1} xld1b {la2 la1}
     xld1c {la2 la3} xld2c {lb2 lb3} xld2d {vss lb3} xld1d {vss la3}
 }
-array set load_trunk {da -17.4 vctrl -16.6 lb2 -15.8 la2 -15.0 la1 48.0 la3 48.0 lb1 47.2 lb3 47.2}
+array set load_trunk {da 2.6 vctrl 3.4 lb2 4.2 la2 5.0 la1 48.0 la3 48.0 lb1 47.2 lb3 47.2}
+set load_edge 20.1
 set row 0
 foreach name $load_order {
-    set y [expr {$load_row0 + $load_pitch * $row}]
+    set y [expr {$load_row0 + 2.0 * $row}]
     set dy [expr {$y - 0.095}]
-    set gy [expr {$y + 0.875}]
-    set left [expr {$load_x - 30.19}]
-    set right [expr {$load_x + 30.19}]
+    set left [expr {$load_x - 20.19}]
+    set right [expr {$load_x + 20.19}]
     if {$name eq "dummy"} {
-        place xdummy_load_$row sg13_lv_nmos $load_x $y w 1.5 l 60 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
-        strap $left 0.1 $dy $load_bar
+        place xdummy_load_$row sg13_lv_nmos $load_x $y w 1 l 40 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+        strap $left 0.1 $dy 1.45
         strap $right -0.1 $dy 48.95
         set rail [expr {$row == 0 ? $rail_bottom : $rail_load}]
-        via 1 [expr {$load_x - 10.0}] $gy
-        wire metal2 [expr {$load_x - 10.0}] $gy [expr {$load_x - 10.0}] $rail
+        via 1 [expr {$load_x - 10.0}] [expr {$y + 0.625}]
+        wire metal2 [expr {$load_x - 10.0}] [expr {$y + 0.625}] [expr {$load_x - 10.0}] $rail
         via 1 [expr {$load_x - 10.0}] $rail
     } else {
-        place $name sg13_lv_nmos $load_x $y w 1.5 l 60 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+        place $name sg13_lv_nmos $load_x $y w 1 l 40 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
         lassign $load_nets($name) left_net right_net
         if {$left_net eq "vss"} {
-            strap $left 0.1 $dy $load_bar
+            strap $left 0.1 $dy 1.45
         } else {
             strap_via $left 0.1 $dy $load_trunk($left_net)
         }
         strap_via $right -0.1 $dy $load_trunk($right_net)
-        via 1 $load_x $gy
+        via 1 $load_x [expr {$y + 0.625}]
     }
     incr row
 }
 
 # load trunks
 proc row_dy {row} {
-    global load_row0 load_pitch
-    return [expr {$load_row0 + $load_pitch * $row - 0.095}]
+    global load_row0
+    return [expr {$load_row0 + 2.0 * $row - 0.095}]
 }
 wire metal2 $load_trunk(la2) [row_dy 4] $load_trunk(la2) [row_dy 5]
 wire metal2 $load_trunk(lb2) [row_dy 3] $load_trunk(lb2) [row_dy 6]
@@ -163,24 +159,23 @@ wire metal2 $load_trunk(da) [row_dy 1] $load_trunk(da) $track(da)
 trunk_end da $load_trunk(da)
 wire metal2 $load_trunk(vctrl) [row_dy 2] $load_trunk(vctrl) $track(vctrl)
 trunk_end vctrl $load_trunk(vctrl)
-wire metal2 $load_x [expr {$load_row0 + $load_pitch + 0.875}] $load_x $track(da)
+wire metal2 $load_x [expr {$load_row0 + 2.625}] $load_x $track(da)
 trunk_end da $load_x
 
 # Preset replica
 # Five 0.5 um by 20 um diodes beside the load, drains joined on a metal2 trunk at the left and sources on the
 # substrate bar at the right.
 set replica_x 62.0
-set replica_row0 3.0
 for {set unit 1} {$unit <= 5} {incr unit} {
-    set y [expr {$replica_row0 + 2.0 * $unit}]
+    set y [expr {$load_row0 + 2.0 * $unit}]
     place xrep$unit sg13_lv_nmos $replica_x $y w 0.5 l 20 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
     strap_via [expr {$replica_x - 10.19}] 0.1 [expr {$y - 0.095}] 50.8
     strap [expr {$replica_x + 10.19}] -0.1 [expr {$y - 0.095}] 73.35
     via 1 $replica_x [expr {$y + 0.375}]
 }
-wire metal2 50.8 [expr {$replica_row0 + 1.0}] 50.8 [expr {$replica_row0 + 9.905}]
-wire metal2 50.8 [expr {$replica_row0 + 1.0}] $replica_x [expr {$replica_row0 + 1.0}]
-wire metal2 $replica_x [expr {$replica_row0 + 1.0}] $replica_x $track(rep)
+wire metal2 50.8 [expr {$load_row0 + 1.0}] 50.8 [expr {$load_row0 + 9.905}]
+wire metal2 50.8 [expr {$load_row0 + 1.0}] $replica_x [expr {$load_row0 + 1.0}]
+wire metal2 $replica_x [expr {$load_row0 + 1.0}] $replica_x $track(rep)
 trunk_end rep $replica_x
 
 # Small NMOS row
@@ -224,7 +219,7 @@ rect metal1 $x1 [expr {$y1 - 0.08}] $x2 [expr {$y1 + 0.08}]
 # Gates below and drains left fall to the channel, sources on vdd rise to the lower n-well rail.
 set pmos_row 37.0
 set rail_well_bottom 39.0
-set rail_well_top 60.6
+set rail_well_top 48.6
 set pmos_row_devices {
     xenp  28.0 {w 0.3 l 0.13}  enb     en      vdd
     xprp  31.5 {w 0.15 l 2}    presetb preset  vdd
@@ -251,7 +246,7 @@ foreach {name x size drain gate source} $pmos_row_devices {
 # Gate current return
 # xgi sits left of the small PMOS row, clear of the pair's trunks. Drain and source rise to the lower n-well
 # rail, and the gate falls on metal2 to the da track.
-place xgi sg13_lv_pmos 24.0 $pmos_row w 0.53 l 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+place xgi sg13_lv_pmos 24.0 $pmos_row w 0.15 l 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
 lassign [pin xgi D] dx dy
 lassign [pin xgi G] gx gy
 lassign [pin xgi S] sx sy
@@ -266,91 +261,59 @@ lassign [pin xps D] x2 y2
 rect metal1 $x1 [expr {$y1 - 0.08}] $x2 [expr {$y1 + 0.15}]
 
 # Input pair and tail
-# The pair is a column of ten rows: a dummy, the units of xin1 (A) and xin2 (B) in the order A B B A B A A B,
-# which puts both sides on one centroid, and a dummy. The tail units xt1 and xt2 sit beside the first rows
-# between two dummies of their own. The pair's sources and the tail's drains face each other on one trunk,
-# and the other terminals fall on metal2 trunks to the channel.
+# Two columns of four rows: the pair xin1 and xin2 and the tail units xt1 and xt2 each sit side by side
+# between two dummies. The pair's sources and the tail's drains face each other on one trunk, and the other
+# terminals fall on metal2 trunks to the channel.
 set pair_x 16.0
 set tail_x 45.4
 set well_row0 41.0
 set tail_trunk 27.7
-set pair_order {dummy A B B A B A A B dummy}
-set tail_order {dummy xt1 xt2 dummy}
-array set pair_drain {A 4.8 B 4.0}
-array set pair_gate {A -4.0 B 4.0}
-set pair_units [dict create A 0 B 0]
-set pair_left [expr {$pair_x - 10.19}]
-set pair_right [expr {$pair_x + 10.19}]
-set tail_left [expr {$tail_x - 16.19}]
-set tail_right [expr {$tail_x + 16.19}]
-set row 0
-foreach side $pair_order {
+for {set row 0} {$row < 4} {incr row} {
     set y [expr {$well_row0 + 2.0 * $row}]
     set dy [expr {$y + 0.095}]
     set gy [expr {$y - 0.625}]
-    if {$side eq "dummy"} {
+    set pair_left [expr {$pair_x - 10.19}]
+    set pair_right [expr {$pair_x + 10.19}]
+    set tail_left [expr {$tail_x - 16.19}]
+    set tail_right [expr {$tail_x + 16.19}]
+    if {$row == 0 || $row == 3} {
         place xdummy_pair_$row sg13_lv_pmos $pair_x $y w 1 l 20 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+        place xdummy_tail_$row sg13_lv_pmos $tail_x $y w 1 l 32 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
         set rail [expr {$row == 0 ? $rail_well_bottom : $rail_well_top}]
         strap $pair_left 0.1 $dy 2.85
-        rect metal1 [expr {$pair_right - 0.1}] [expr {$dy - 0.15}] 27.15 [expr {$dy + 0.15}]
-        rect metal1 26.85 $dy 27.15 $rail
-        set x [expr {$pair_x + 7.0}]
-        via 1 $x $gy
-        wire metal2 $x $gy $x $rail
-        via 1 $x $rail
-    } else {
-        dict incr pair_units $side
-        set name [expr {$side eq "A" ? "xin1" : "xin2"}][string index abcd [expr {[dict get $pair_units $side] - 1}]]
-        place $name sg13_lv_pmos $pair_x $y w 1 l 20 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
-        strap_via $pair_left 0.1 $dy $pair_drain($side)
-        strap_via $pair_right -0.1 $dy $tail_trunk
-        via 1 [expr {$pair_x + $pair_gate($side)}] $gy
-        set top_dy($side) $dy
-        set top_gy($side) $gy
-    }
-    incr row
-}
-
-# tail units
-set row 0
-foreach name $tail_order {
-    set y [expr {$well_row0 + 2.0 * $row}]
-    set dy [expr {$y + 0.095}]
-    set gy [expr {$y - 0.625}]
-    if {$name eq "dummy"} {
-        place xdummy_tail_$row sg13_lv_pmos $tail_x $y w 1 l 32 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
         strap $tail_right -0.1 $dy 62.75
-        set x [expr {$tail_x + 8.0}]
-        via 1 $x $gy
-        if {$row == 0} {
-            rect metal1 [expr {$pair_right - 0.1}] [expr {$dy - 0.15}] [expr {$tail_left + 0.1}] [expr {$dy + 0.15}]
-            wire metal2 $x $gy $x $rail_well_bottom
-            via 1 $x $rail_well_bottom
-        } else {
-            # Join the drain to the gate riser on metal2, because a pair unit's source strap shares the row
-            strap_via $tail_left 0.1 $dy 30.0
-            wire metal2 30.0 $dy $x $dy
-            wire metal2 $x $gy $x $rail_well_top
-            via 1 $x $rail_well_top
+        rect metal1 [expr {$pair_right - 0.1}] [expr {$dy - 0.15}] [expr {$tail_left + 0.1}] [expr {$dy + 0.15}]
+        rect metal1 26.85 $dy 27.15 $rail
+        foreach x [list [expr {$pair_x + 7.0}] [expr {$tail_x + 8.0}]] {
+            via 1 $x $gy
+            wire metal2 $x $gy $x $rail
+            via 1 $x $rail
         }
     } else {
-        place $name sg13_lv_pmos $tail_x $y w 1 l 32 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+        set pair_name [expr {$row == 1 ? "xin1" : "xin2"}]
+        set tail_name [expr {$row == 1 ? "xt1" : "xt2"}]
+        place $pair_name sg13_lv_pmos $pair_x $y w 1 l 20 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+        place $tail_name sg13_lv_pmos $tail_x $y w 1 l 32 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+        strap_via $pair_left 0.1 $dy [expr {$row == 1 ? 4.8 : 4.0}]
+        strap_via $pair_right -0.1 $dy $tail_trunk
         strap_via $tail_left 0.1 $dy $tail_trunk
         strap $tail_right -0.1 $dy 62.75
+        via 1 [expr {$row == 1 ? $pair_x - 4.0 : $pair_x + 4.0}] $gy
         via 1 $tail_x $gy
     }
-    incr row
 }
 
 # pair and tail trunks
-wire metal2 $tail_trunk [expr {$well_row0 + 2.095}] $tail_trunk [expr {$well_row0 + 16.095}]
-wire metal2 $pair_drain(A) $top_dy(A) $pair_drain(A) $track(da)
-trunk_end da $pair_drain(A)
-wire metal2 $pair_drain(B) $top_dy(B) $pair_drain(B) $track(vctrl)
-trunk_end vctrl $pair_drain(B)
-wire metal2 [expr {$pair_x - 4.0}] $top_gy(A) [expr {$pair_x - 4.0}] $track(vsample)
+set row1_dy [expr {$well_row0 + 2.095}]
+set row2_dy [expr {$well_row0 + 4.095}]
+wire metal2 $tail_trunk $row1_dy $tail_trunk $row2_dy
+wire metal2 4.8 $row1_dy 4.8 $track(da)
+trunk_end da 4.8
+wire metal2 4.0 $row2_dy 4.0 $track(vctrl)
+trunk_end vctrl 4.0
+wire metal2 [expr {$pair_x - 4.0}] [expr {$well_row0 + 1.375}] [expr {$pair_x - 4.0}] $track(vsample)
 trunk_end vsample [expr {$pair_x - 4.0}]
-wire metal2 [expr {$pair_x + 4.0}] $top_gy(B) [expr {$pair_x + 4.0}] $track(vref)
+wire metal2 [expr {$pair_x + 4.0}] [expr {$well_row0 + 3.375}] [expr {$pair_x + 4.0}] $track(vref)
 trunk_end vref [expr {$pair_x + 4.0}]
 wire metal2 $tail_x [expr {$well_row0 + 3.375}] $tail_x $track(pbias)
 trunk_end pbias $tail_x
@@ -360,22 +323,22 @@ ntie 2.85 [expr {$rail_well_bottom - 0.15}] 62.75 [expr {$rail_well_bottom + 0.1
 ntie 2.85 [expr {$rail_well_top - 0.15}] 62.75 [expr {$rail_well_top + 0.15}]
 rect metal1 2.85 $rail_well_bottom 3.15 $rail_well_top
 rect metal1 62.45 $rail_well_bottom 62.75 $rail_well_top
-rect nwell 2.2 36.3 63.4 61.3
+rect nwell 2.2 36.3 63.4 49.3
 
 # Loop capacitor
 # The top plate takes vctrl from the channel on a metal4 line, and the bottom plate drops to the substrate
 # rail below it.
 set cap_x 37.0
-set cap_y 102.1
+set cap_y 90.1
 set vctrl_x 5.6
 place xcl cap_cmim $cap_x $cap_y w 72 l 72
-place xcl_top via $vctrl_x 63.2 metalbot metal4 metaltop metal6
-rect metal6 [expr {$vctrl_x - 0.82}] 63.2 [expr {$vctrl_x + 0.82}] 67.0
+place xcl_top via $vctrl_x 51.2 metalbot metal4 metaltop metal6
+rect metal6 [expr {$vctrl_x - 0.82}] 51.2 [expr {$vctrl_x + 0.82}] 55.0
 via 3 $vctrl_x $track(vctrl)
-wire metal4 $vctrl_x $track(vctrl) $vctrl_x 63.2
+wire metal4 $vctrl_x $track(vctrl) $vctrl_x 51.2
 dict lappend span vctrl $vctrl_x
 place xcl_bottom via 70.0 $rail_cap metalbot metal1 metaltop metal5
-rect metal5 69.6 $rail_cap 70.4 66.0
+rect metal5 69.6 $rail_cap 70.4 54.0
 
 # Channel tracks
 # The vsample and vref tracks carry only their port and one trunk, so they are stretched to a legal metal3 area.

@@ -111,3 +111,15 @@ en_ramp, so the row gives no value there. The same deck with the former amplifie
 43.6 us in the enable case, against 23.2 us with the former amplifier, with ir dipping further after the
 reference has settled (26.9 nA against 27.1 nA at 50 us, final 27.6 nA). The stop was not traced, and typ and
 slow were not run. Those corners had the larger dips before the change.
+
+## Reverted
+
+The larger pair and load were taken out again, and the amplifier is back to its 1 um by 20 um pair and its
+four 1 um by 40 um load devices a side. A sign-off run of the timer configuration with the larger amplifier
+(build/signoff/timer, started Dec 25 03:29, stopped at 03:58 once the lock runs had ended) gave at slow a lock
+time of 1001.4 us against the 1000 us row and vctrl 19.6 mV above da against the 15 mV band, where the former
+amplifier had locked in about 810 us with vctrl 6 mV above da. The lower pole of the larger load on da slows
+the loop at ss and 0 C, and its larger gate current moves the lock level. The start-up bench at fast also lost
+its value, as above. The locked rows come before the stretch row, so the mismatch budget line stays missed
+(mismatch_budget in the pending list) until the pair alone is made larger with the loop margin row in place
+to show the cost. This is the first recorded attempt at that line.
