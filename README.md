@@ -26,11 +26,11 @@ hold, so the amplifier sees the voltage at which C left node s and not the sawto
 
 | Block | File | Contents |
 |---|---|---|
-| reference | circuits/reference.spice, layout/reference.tcl | Beta multiplier with K = 8 on a 5 MOhm rhigh, common-centroid PMOS mirror of 1 um by 32 um units with cascoded copies, gate-current compensation of the iconv copy, start-up injector into vn, ready detector. Drawn |
-| converter | circuits/converter.spice, layout/converter.tcl | Switched C of 2 pF, C_H of 0.6 pF on node s, ping-pong hold of 0.6 pF and 0.14 pF, NMOS switches. Drawn |
-| amplifier | circuits/amplifier.spice, layout/amplifier.tcl | Five-transistor PMOS-input amplifier with a tail of two reference units, C_L of 7.8 pF, preset to a replica of the ring control stack fed by a switched copy. Drawn |
-| ring | circuits/ring.spice, layout/ring.tcl | 13 current-starved stages, one a NAND with en. Floor of a twelfth of the reference current, control current bounded by reference units, so the top frequency is bounded. Drawn |
-| phases | circuits/phases.spice, layout/phases.tcl | Starved sharpener, one regenerative stage, clock driver, cross-coupled NOR latch whose phases rise through starved pull-ups. Drawn |
+| reference | circuits/reference.spice, layout/reference.tcl | Beta multiplier with K = 8 on a 5 MOhm rhigh, 2 pF on vref, common-centroid PMOS mirror of 1 um by 32 um units with cascoded copies, gate-current compensation of the iconv copy, start-up injector drawn from the mirror gate into vn, ready detector. Drawn |
+| converter | circuits/converter.spice, layout/converter.tcl | Switched C of 2 pF, C_H of 0.6 pF on node s, ping-pong hold of 1.2 pF and 0.32 pF, stacked NMOS switches, clear pairs. Drawn |
+| amplifier | circuits/amplifier.spice, layout/amplifier.tcl | Five-transistor PMOS-input amplifier with a common-centroid 4 um by 20 um pair, a 1.5 um by 240 um NMOS load a side, a tail of two reference units, gate-current return on the load diode, C_L of 7.8 pF, preset to a replica of the ring control stack fed by a switched copy. Drawn |
+| ring | circuits/ring.spice, layout/ring.tcl | 13 current-starved stages, one a NAND with en, each node loaded by a 2.6 um MIM. Floor of a twelfth of the reference current, control current bounded at five quarters of it by reference units, so the top frequency is bounded by construction. Drawn |
+| phases | circuits/phases.spice, layout/phases.tcl | Two-unit starved sharpener with edge detectors that snap it across, one regenerative stage, minimum clock driver, cross-coupled NOR latch whose phases rise through starved pull-ups. Drawn |
 | timer_core | circuits/timer_core.spice | The five blocks wired, with estimated wire loads |
 | wake_timer | circuits/wake_timer.spice | timer_core and the synthesised wake logic |
 | wake_logic | rtl/wake_logic.sv | Reset synchroniser, 512-cycle hold-off, divider with gated stages, pin sampling |
