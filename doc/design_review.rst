@@ -31,7 +31,7 @@ First review
      - high
      - Every gate on a ring node or starved ramp is starved from iphase. One regenerative stage with capacitive
        feedback makes the fast clock edge.
-     - phases_current row (phases_current bench), missed at 35 nA and pending
+     - phases_current row (phases_current bench), met at every corner (22.3 nA at fast)
    * - R3
      - The stock flow fills with decap cells, which leak about 50 pA/um2 and break rule M1.b.
      - high
@@ -75,7 +75,8 @@ First review
        the hold-off ends.
      - medium
      - The reference gives ready once biased, and the logic is held in reset until en and ready are both high.
-     - startup bench ramp case (ready rule of its script), met at every corner; RTL testbench in tests/logic
+     - startup bench ramp case (ready rule of its script), met at slow and fast, no value at typical (solver
+       stop at 384 us); RTL testbench in tests/logic
    * - R10
      - A pin word caught in the middle of a change selects a 21 s period instead of 164 ms.
      - medium
@@ -118,7 +119,7 @@ Second review
      - ready needs the NMOS side of the reference to conduct and is delayed by about 15 us. The startup bench
        gives no value unless ready, from the instant vdd passes half of its final value, stays low until vdd is
        at 95% and for 1 us after, then rises once.
-     - startup bench ramp case, met at every corner
+     - startup bench ramp case, met at slow and fast, no value at typical (solver stop)
    * - S3
      - The lock and supply benches wired the logic in their own decks, so a swap of wake and preset in the
        delivered top netlist would pass every row.
@@ -126,14 +127,15 @@ Second review
      - The lock and supply benches run wake_timer itself with only wake_logic replaced by a co-simulated model
        of the same ports. The lock bench prints the preset release time and the highest wake level before the
        hold-off ends.
-     - lock bench (preset_release and wake_idle rows), within their bounds at typical and fast, no value at slow
+     - lock bench (preset_release and wake_idle rows), met at fast, no value at typical and slow (solver stops)
 
 Review of the first cut
 -----------------------
 
 The first cut's netlists and waveforms were reviewed after it locked at the typical corner. The last column
-names the row and the sign-off run of this revision (``signoff run signoff/timer.toml``, 20:11 to 20:31) that
-covers each case, and whether it passed there.
+names the row that covers each case and its result in the sign-off run of this revision
+(``signoff run signoff/timer.toml``, Dec 25, 03:49 to 04:11). Several long transients of that run stopped on
+'timestep too small' (R24), so some rows have no value at one or two corners.
 
 .. list-table::
    :header-rows: 1
@@ -149,46 +151,49 @@ covers each case, and whether it passed there.
        where the amplifier balances with vsample 9.5 mV under vref.
      - high
      - The ring's control device is a stack of eight long NMOS with a bounded current, so vctrl locks near
-       the load diode voltage of the amplifier at every corner.
-     - vctrl_band: +9.5 mV at typical, +12.3 mV at slow, no value at fast (solver stop at 813 us).
-       amplifier_offset: -0.406 mV at fast, missed by 6 uV
+       the load diode voltage of the amplifier at every corner. A gate-current return on da cancels the load's
+       gate current at 70 C.
+     - amplifier_offset: met at every corner (-0.26 mV at fast), missed at the ff and 70 C crossings
+       (-0.75 mV, +0.81 mV). vctrl_band: -7.9 mV at fast, no value at typical and slow (solver stops)
    * - R14
      - The ring floor sink, a 0.3 um device, carried 23% of iconv at fast, so the floor sat at 0.89 of lock.
      - high
      - The floor is three PMOS units in series on the reference bias. Every fraction of a unit is built from
        whole units.
-     - ring_floor: 0.17 at typical, 0.20 at slow, no value at fast (solver stop)
+     - ring_floor: 0.126 to 0.165, met at every corner and crossing
    * - R15
      - At slow the phase generator lost p2 once the loop overshot, C was never discharged and the ring ran
        away until the solver stopped at 956 us.
      - high
-     - The control current is bounded by reference units (top 1.75 to 2.06 times lock), and the phase
-       generator is redrawn as a sharpener, one regenerative stage and a NOR latch that works to the top.
-     - lock at slow: runs to 1.5 ms and locks at -0.48%, missed_phases 0. phases_range met at typical and
-       fast, no value at slow (failed operating point). ring_top 1.75 and 2.06, no value at fast
+     - The control current is bounded at five quarters of the reference current (top 1.97 to 2.34 times
+       1/(RC)), and the phase generator is redrawn as a starved sharpener with edge detectors, one
+       regenerative stage and a NOR latch that works to the top.
+     - ring_top met at every corner and crossing. phases_range met at slow and fast, no value at typical
+       (solver stop at 627 us). missed_phases: 0 at fast, no value at typical and slow
    * - R16
      - vsample drooped about 1.8 mV between samples at 70 C.
      - medium
-     - Single hold switch into a larger C_H2 of 0.14 pF.
-     - hold_droop: 0.09% to 0.21%, met at every corner
+     - Single hold switch into a larger C_H2 of 0.32 pF.
+     - hold_droop: 0.04% to 0.10%, met at every corner and crossing
    * - R17
      - The analog core drew 101.5 nA, the logic about 50 nA by Liberty and the phase generator 35 nA, and the
        current bench gave no value.
      - high
-     - Logic cut to 109 cells (about 30 nA by Liberty). Phase generator redrawn around one regenerative
-       stage.
-     - phases_current 24.4 nA at typical, met. supply_current: no value, the window stops at 4.1 us (pending)
+     - Logic cut to 109 cells (about 30 nA by Liberty). Phase generator redrawn with two sharpener units and
+       edge detectors.
+     - phases_current: 9.2 nA at typical, 22.3 nA at fast, met. supply_current: no value (pending)
    * - R18
      - The planted start-up fault started by leakage after the 160 us record, so it gave no value.
      - medium
      - The startup record runs 400 us.
-     - Caught at typical (176 us) in an earlier run. In this run startup_time has no value at typical and
-       slow (solver stop), so the fault stays pending
+     - startup_gate_on_vdd: startup_time has no value at typical without the fault (solver stop at 384 us), so
+       the fault is not judged yet (pending)
    * - R19
      - A ck-to-phase delay under a tenth of the top period at slow would have cost 50 nA to 85 nA of bias.
      - high
-     - A quarter of the top period is enough. The speed comes from twelve starving units in the sharpener.
-     - phases_delay: 0.16 at typical, 0.15 at fast, no value at slow
+     - A quarter of the top period is enough. The edge detectors snap the sharpener node, so two starved units
+       suffice.
+     - phases_delay: 0.19 at slow, 0.15 at fast, no value at typical
    * - R20
      - The current budget was stale.
      - medium
@@ -198,7 +203,7 @@ covers each case, and whether it passed there.
      - At slow, preset charged C_L from the tail alone and the slew it was meant to save came back.
      - medium
      - A switched copy of several reference units feeds the replica while preset is high.
-     - lock at slow: preset released at 155 us and locked at 536 us, lock_time met there
+     - preset_release: 42 us at fast, no value at typical and slow (solver stops)
    * - R22
      - A droop bound of 0.1% of vref allowed only about 3 pA of leakage.
      - low
@@ -207,6 +212,25 @@ covers each case, and whether it passed there.
    * - R23
      - The current bench's window stopped at 9.3 us and carried only the core's internal nodes.
      - high
-     - The window carries every timer node with the ports, uses a 5 ns step ceiling, and the regenerative
-       stage is redrawn.
-     - supply_current: the window now stops at 4.1 us at the logic's preset output. Not passed
+     - The window carries every timer node with the ports and uses a 5 ns step ceiling.
+     - supply_current: the lock part of the bench now stops at 84 us (R24). Not passed
+   * - R24
+     - Long transients stop on 'timestep too small' at random points. After a failed step ngspice restarts
+       OSDI models from the failed Newton iterate, and the gate current of the kit's PSP 103 returns NaN there.
+     - high
+     - None in the circuits: every step ceiling, integration method, tolerance and phase generator variant
+       tried only moved the stops. With the gate current switched off in a scratch copy of the models the stress
+       runs went through. Rows without a value stay pending with the time of the stop.
+     - solver-stop note; solver-stops row of the pending list (tool)
+   * - R25
+     - The mismatch bench gave no value in some samples, since its operating point fell back on a 10 us
+       transient that left the reference half started, and its DC sweep solved its first point from scratch.
+     - medium
+     - A 1.5 ms transient fallback and a secant search of the offset by operating points.
+     - mismatch: every sample gives a value, met (-4.61% to +3.61%)
+   * - R26
+     - A larger amplifier pair and load (80 um2 and 360 um2) met the 4% budget line of mismatch, but slowed lock
+       at slow to 1001 us and moved vctrl 19.6 mV from da.
+     - medium
+     - Taken out again. The locked rows come before the stretch row.
+     - mismatch_budget: -4.61% at typical, missed (stretch)

@@ -50,42 +50,51 @@ only after two successive samples agree.
 
 ## Results
 
-The figures below are from `signoff run signoff/timer.toml` on this revision (20:11 to 20:31, build/signoff/timer)
-and from the sign-off run of each block's own configuration. The timer's figures are on the schematics with
-estimated wire loads. The block figures marked extracted come from each drawn block alone.
+The timer's figures below are from `signoff run signoff/timer.toml` on this revision (Dec 25, 03:49 to 04:11,
+build/signoff/timer), which ended SIGNOFF FAIL before its pending list was brought up to date and gives SIGNOFF
+OPEN with the list as committed. They are on the schematics with estimated wire loads. The block figures marked
+extracted come from the sign-off run of each block's own configuration (Dec 25, 03:29 to 03:30, amplifier
+03:49), each of which ended SIGNOFF PASS.
+
+Several long transients of the timer stop on 'timestep too small' before their end. After a failed step,
+ngspice 45 restarts from the failed Newton iterate for the OSDI transistor models, and the gate current model
+of the kit's PSP 103 returns NaN there, so no smaller step can recover. Where a run stopped, the row has no
+value and is pending, and the figure read from the record before the stop is given in brackets.
 
 | Row | Figure | Limit | State |
 |---|---|---|---|
-| freq_typ, locked frequency error at typical | -0.39% (99.62 kHz against 1/(RC) of 100.02 kHz) | ±3% | met |
-| freq_corners | -0.48% at slow; no value at fast (solver stop at 813 us, locked near 161.6 kHz against 163.6 kHz) | ±3% | pending |
-| lock_time | 420 us at typical, 536 us at slow, no value at fast | 1000 us | pending |
-| gap | 106 ns at typical, 182 ns at slow, no value at fast | 20 ns min | pending |
-| supply_shift | -0.11% | ±1% | met |
-| mismatch, 3 sigma of 50 samples | -3.65% to +3.24% | ±8% (budget line ±4%) | met |
-| startup_time, startup_off | 47 us and 0.29 nA at fast, no value at typical and slow (solver stop) | 100 us, 1 nA | pending |
-| supply_current | no value (the window with the logic on transistors stops at 4.1 us) | 250 nA (stretch 120 nA) | pending |
-| mirror_ratio, every corner at 1.08 V, 1.2 V and 1.32 V | -0.25% to -0.03% | ±0.5% | met |
-| mirror_cascode | -0.61 mV at most | ±50 mV | met |
-| phases_current | 24.4 nA at typical, no value at slow and fast | 25 nA | pending |
-| preset_release, wake_idle | 72 us and 0 V at typical, 155 us and 0 V at slow, no value at fast | 1 us to 300 us, 0.12 V | pending |
-| ring_floor, ring_top | 0.17 and 1.75 at typical, 0.20 and 2.06 at slow, no value at fast | 0.5 max, 1.5 to 2.5 | pending |
-| phases_range (missed, gap, delay) | 0, 103 ns, 0.16 at typical; 0, 58 ns, 0.15 at fast; no value at slow | 0, 20 ns, 0.25 | pending |
-| amplifier_offset | -0.19 mV at typical, -0.10 mV at slow, -0.41 mV at fast | ±0.4 mV | pending |
-| vctrl_band | +9.5 mV at typical, +12.3 mV at slow, no value at fast | ±15 mV | pending |
-| hold_droop | 0.09% to 0.21% | 0.3% | met |
-| reference, extracted: iconv ratio | within ±1% at every corner | ±1% | met |
-| converter, extracted: C_H parasitic on node s | 0.41% to 0.51% of C | 0.8% | met |
-| converter, extracted: transfer | -3.6% at fast, -1.2% at typical and slow | ±2% | pending |
-| amplifier, extracted: offset at the load diode level | -0.17 mV to -0.04 mV | ±0.4 mV | met |
-| ring, extracted: top to floor ratio | 5.5 to 10.3 | 3 min | met |
-| phases, extracted: missed, gap | 0, 177 ns to 382 ns | 0, 20 ns | met |
+| freq_typ, locked frequency error at typical | no value, stop at 981 us (-0.28%, 99.74 kHz against 1/(RC) of 100.02 kHz, before the stop) | ±3% | pending |
+| freq_corners | +0.02% at fast; no value at typical and slow (stops at 981 us and 538 us) | ±3% | pending |
+| lock_time | 271 us at fast; no value at typical (about 450 us) and slow | 1000 us | pending |
+| gap | 77 ns at fast; no value at typical and slow | 20 ns min | pending |
+| supply_shift | no value, stop at 84 us | ±1% | pending |
+| mismatch, 3 sigma of 50 samples | -4.61% to +3.61% | ±8% | met |
+| mismatch_budget (stretch) | -4.61% | ±4% | missed |
+| startup_time | 52.7 us at slow, 23.2 us at fast; no value at typical (stop at 384 us) | 100 us | pending |
+| startup_off | 0.004 nA at slow, 0.29 nA at fast; no value at typical | 1 nA | pending |
+| supply_current, supply_current_stretch | no value (the current bench's lock part stops at 84 us) | 250 nA, 120 nA | pending |
+| mirror_ratio, every corner at 1.08 V, 1.2 V and 1.32 V | -0.38% to -0.09% | ±0.5% | met |
+| mirror_cascode | -0.64 mV at most | ±50 mV | met |
+| phases_current | 5.4 nA to 22.3 nA (fast) | 25 nA | met |
+| preset_release, wake_idle | 42 us and 0 V at fast; no value at typical and slow | 1 us to 300 us, 0.12 V | pending |
+| missed_phases, vctrl_band | 0 and -7.9 mV at fast; no value at typical and slow | 0, ±15 mV | pending |
+| ring_floor, ring_top | 0.126 to 0.165, 1.97 to 2.34 | 0.5 max, 1.5 to 2.5 | met |
+| phases_range (missed, gap, delay) | 0, 196 ns, 0.19 at slow; 0, 75 ns, 0.15 at fast; no value at typical (stop at 627 us) | 0, 20 ns, 0.25 | pending |
+| amplifier_offset | -0.26 mV to -0.09 mV | ±0.4 mV | met |
+| hold_droop | 0.04% to 0.10% | 0.3% | met |
+| reference, extracted: iconv ratio | 0.10% to 0.46% | ±1% | met |
+| converter, extracted: transfer | -0.50% to -0.82% | ±2% | met |
+| converter, extracted: C_H parasitic on node s | 0.52% to 0.63% of C | 0.8% | met |
+| amplifier, extracted: offset at the load diode level | -0.09 mV to +0.07 mV | ±0.4 mV | met |
+| ring, extracted: top to floor ratio | 9.9 to 16.5 | 3 min | met |
+| phases, extracted: missed, gap | 0, 168 ns to 288 ns | 0, 20 ns | met |
 
 Every block passes DRC, LVS and extraction in its own configuration, with zero LU.b and wide-line spacing
 violations from the project's rule scripts. A planted layout fault (iconv copies wired as R-branch diodes) is
-caught by LVS. The extracted ring runs at about half of its schematic frequency, because its node wiring
-(3 fF to 5 fF) exceeds its MIM, so freq_extracted is not run yet. The rows of the loop model, the logic
-testbench and the flow have no bench yet. Every open row and every part not built yet is listed with its
-reason in signoff/pending.
+caught by LVS, and a planted mirror fault (the iconv cascode gate on vss) by mirror_ratio. The rows of the loop
+model, the logic testbench and the flow have no bench yet. The crossing corners (ff at 1.08 V and 70 C, ss with
+bcs passives, ff with wcs passives) are run by `make crossings` and tabled in doc/crossings.rst. Every open row
+and every part not built yet is listed with its reason in signoff/pending.
 
 ## Tools
 
