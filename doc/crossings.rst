@@ -30,8 +30,10 @@ rows of the timer configuration.
      - 70 C
      - wcs
 
-The figures below come from one ``make crossings`` run on the circuits with the 80 um2 amplifier pair
-(build/crossings/run, Dec 25, 03:14 to 03:27). "Stop" means that ngspice stopped on 'timestep too small'
+The ring and phase generator figures below come from one ``make crossings`` run (build/crossings/run, Dec 25,
+03:14 to 03:27). That run had a larger amplifier pair, which was taken out again, so the mirror, amplifier,
+hold and start-up benches were rerun at the crossings on the circuits of this revision with ``signoff sim`` of
+the same configuration (scratch run xamp, Dec 25, 04:15 to 04:23), and those figures are given. "Stop" means that ngspice stopped on 'timestep too small'
 before the bench ended, so the bench gave no value. The note on solver stops from the OSDI transistor model
 gives their cause.
 
@@ -45,15 +47,15 @@ gives their cause.
      - Limit
      - State
    * - mirror_ratio, worst over 1.08 V to 1.32 V
-     - -0.30%
-     - -0.15%
-     - -0.41%
+     - -0.38%
+     - -0.14%
+     - -0.38%
      - ±0.5%
      - met
    * - mirror_cascode
-     - -0.63 mV
+     - -0.64 mV
      - -0.27 mV
-     - -0.70 mV
+     - -0.69 mV
      - ±50 mV
      - met
    * - ring_floor
@@ -69,17 +71,17 @@ gives their cause.
      - 1.5 to 2.5
      - met
    * - hold_droop
-     - 0.114%
-     - 0.044%
-     - 0.146%
+     - 0.080%
+     - 0.041%
+     - 0.088%
      - 0.3%
      - met
    * - amplifier_offset
-     - -0.75 mV
-     - -0.10 mV
-     - +0.81 mV
+     - -0.36 mV
+     - -0.11 mV
+     - +0.67 mV
      - ±0.4 mV
-     - missed at x1 and x3
+     - missed at x3
    * - phases_current
      - 19.0 nA
      - stop at 138 us
@@ -93,14 +95,14 @@ gives their cause.
      - 0, 20 ns, 0.25
      - met at x3, no value at x1 and x2
    * - startup_time
-     - stop at 28 us
-     - 73.5 us
-     - stop at 315 us
+     - 23.7 us
+     - stop at 205 us
+     - 22.2 us
      - 100 us
-     - met at x2, no value at x1 and x3
+     - met at x1 and x3, no value at x2
 
-The amplifier misses its offset row at both ff and 70 C crossings. Its systematic offset at 70 C comes from the
-gate current of the load, which the return device xgi cancels at the fast corner only. The return follows
-vdd minus da while the load current follows da, so at 1.08 V the offset is negative and with the wcs resistor
-(lower bias current) it is positive. The crossings stay in the pending list under crossings until the
-return tracks both.
+The amplifier misses its offset row at the ff, 1.32 V, 70 C crossing with wcs passives. Its systematic offset
+at 70 C comes from the gate current of the load, which the return device xgi cancels at the fast corner (bcs
+passives). The return follows vdd minus da, while the load's gate current and the bias current follow da and
+the resistor, so with the wcs resistor, which lowers the bias current, the return overshoots and the offset
+turns positive. The crossings stay in the pending list under crossings until the return tracks the bias.

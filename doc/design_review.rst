@@ -153,8 +153,8 @@ names the row that covers each case and its result in the sign-off run of this r
      - The ring's control device is a stack of eight long NMOS with a bounded current, so vctrl locks near
        the load diode voltage of the amplifier at every corner. A gate-current return on da cancels the load's
        gate current at 70 C.
-     - amplifier_offset: met at every corner (-0.26 mV at fast), missed at the ff and 70 C crossings
-       (-0.75 mV, +0.81 mV). vctrl_band: -7.9 mV at fast, no value at typical and slow (solver stops)
+     - amplifier_offset: met at every corner (-0.26 mV at fast), missed at the ff, 1.32 V, 70 C crossing
+       with wcs passives (+0.67 mV). vctrl_band: -7.9 mV at fast, no value at typical and slow (solver stops)
    * - R14
      - The ring floor sink, a 0.3 um device, carried 23% of iconv at fast, so the floor sat at 0.89 of lock.
      - high
