@@ -110,6 +110,9 @@ and the supply current:
 
     make lock
 
+On this revision the typical lock run stops on 'timestep too small' at 981 us and the current bench at 84 us
+(see Results), so both print the stop in place of their figures.
+
 Run the tests, the logic testbench and a whole `signoff run` on every configuration in signoff/:
 
     make check
