@@ -14,7 +14,8 @@ small PMOS with its gate on da and its other terminals on vdd, feeds a matching 
 follows vdd minus da, while the load's gate current follows da and the bias current follows the timing
 resistor. The return was sized at the fast corner (bcs passives, 1.32 V). With wcs passives the bias current is
 lower by the resistor ratio, so the same return current is a larger share of it and the offset turns positive.
-At 1.08 V the return falls short and the offset turns negative.
+At 1.08 V the return falls short and the offset turns negative. This reading rests on the device connections
+and the signs of the two crossing figures. No bench has yet separated the two gate currents.
 
 ## Fix
 
