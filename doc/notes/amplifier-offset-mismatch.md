@@ -1,11 +1,12 @@
 # Amplifier random offset
 
-## Design
+## Design that was tried
 
-The input pair is one 4 um by 20 um sg13_lv_pmos a side (80 um2), drawn as four 1 um units a side in
-common-centroid rows. The mirror load is four 1.5 um by 60 um sg13_lv_nmos units in series a side (360 um2).
-The load keeps the ratio of 1/160 of the ring's control device, so the lock level of vctrl still follows the
-load diode voltage da. The gate current return xgi grows from 0.15 um2 to 0.53 um2 with the load gate area.
+The amplifier in the circuits is the former one (see Reverted below). The design that was tried had one
+4 um by 20 um sg13_lv_pmos a side as its input pair (80 um2), drawn as four 1 um units a side in
+common-centroid rows, and a mirror load of four 1.5 um by 60 um sg13_lv_nmos units in series a side (360 um2).
+The load kept the ratio of 1/160 of the ring's control device, and the gate current return xgi grew from
+0.15 um2 to 0.53 um2 with the load gate area.
 
 ## Problem
 
