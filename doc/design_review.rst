@@ -134,7 +134,7 @@ Review of the first cut
 
 The first cut's netlists and waveforms were reviewed after it locked at the typical corner. The last column
 names the row that covers each case and its result in the sign-off run of this revision
-(``signoff run signoff/timer.toml``, Dec 25, 03:49 to 04:11). Several long transients of that run stopped on
+(``signoff run signoff/timer.toml``, Dec 25, 03:49 to 04:11), on the schematics with estimated wire loads. Several long transients of that run stopped on
 'timestep too small' (R24), so some rows have no value at one or two corners.
 
 .. list-table::
@@ -230,7 +230,8 @@ names the row that covers each case and its result in the sign-off run of this r
      - mismatch: every sample gives a value, met (-4.61% to +3.61%)
    * - R26
      - A larger amplifier pair and load (80 um2 and 360 um2) met the 4% budget line of mismatch, but slowed lock
-       at slow to 1001 us and moved vctrl 19.6 mV from da.
+       at slow to 1001 us and moved vctrl 19.6 mV from da (sign-off run of the timer begun at 03:29 and stopped
+       at 03:58, schematic).
      - medium
      - Taken out again. The locked rows come before the stretch row.
      - mismatch_budget: -4.61% at typical, missed (stretch)
