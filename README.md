@@ -28,7 +28,7 @@ hold, so the amplifier sees the voltage at which C left node s and not the sawto
 |---|---|---|
 | reference | circuits/reference.spice, layout/reference.tcl | Beta multiplier with K = 8 on a 5 MOhm rhigh, 2 pF on vref, common-centroid PMOS mirror of 1 um by 32 um units with cascoded copies, gate-current compensation of the iconv copy, start-up injector drawn from the mirror gate into vn, ready detector. Drawn |
 | converter | circuits/converter.spice, layout/converter.tcl | Switched C of 2 pF, C_H of 0.6 pF on node s, ping-pong hold of 1.2 pF and 0.32 pF, stacked NMOS switches, clear pairs. Drawn |
-| amplifier | circuits/amplifier.spice, layout/amplifier.tcl | Five-transistor PMOS-input amplifier with a common-centroid 4 um by 20 um pair, a 1.5 um by 240 um NMOS load a side, a tail of two reference units, gate-current return on the load diode, C_L of 7.8 pF, preset to a replica of the ring control stack fed by a switched copy. Drawn |
+| amplifier | circuits/amplifier.spice, layout/amplifier.tcl | Five-transistor PMOS-input amplifier with a common-centroid 1 um by 20 um pair, four 1 um by 40 um NMOS load devices in series a side, a tail of two reference units, gate-current return on the load diode, C_L of 7.8 pF, preset to a replica of the ring control stack fed by a switched copy. Drawn |
 | ring | circuits/ring.spice, layout/ring.tcl | 13 current-starved stages, one a NAND with en, each node loaded by a 2.6 um MIM. Floor of a twelfth of the reference current, control current bounded at five quarters of it by reference units, so the top frequency is bounded by construction. Drawn |
 | phases | circuits/phases.spice, layout/phases.tcl | Two-unit starved sharpener with edge detectors that snap it across, one regenerative stage, minimum clock driver, cross-coupled NOR latch whose phases rise through starved pull-ups. Drawn |
 | timer_core | circuits/timer_core.spice | The five blocks wired, with estimated wire loads |
@@ -59,7 +59,7 @@ extracted come from the sign-off run of each block's own configuration (Dec 25, 
 Several long transients of the timer stop on 'timestep too small' before their end. After a failed step,
 ngspice 45 restarts from the failed Newton iterate for the OSDI transistor models, and the gate current model
 of the kit's PSP 103 returns NaN there, so no smaller step can recover. Where a run stopped, the row has no
-value and is pending, and the figure read from the record before the stop is given in brackets.
+value and is pending, and the figure read from the record before the stop is given in parentheses.
 
 | Row | Figure | Limit | State |
 |---|---|---|---|
