@@ -60,27 +60,26 @@ module loop_model (
     end
   endtask
 
+  // Icarus mismatches a case on strings, so the names are compared one by one
   task automatic set_parameter(input string name, input real value);
-    case (name)
-      "vdd": vdd = value;
-      "vref": vref = value;
-      "charge_rate": charge_rate = value;
-      "vend_offset": vend_offset = value;
-      "pole_s": pole_s = value;
-      "pole_hold": pole_hold = value;
-      "gm_per_cl": gm_per_cl = value;
-      "slew": slew = value;
-      "offset": offset = value;
-      "ring_floor": ring_floor = value;
-      "ring_top": ring_top = value;
-      "ring_v1": ring_v1 = value;
-      "ring_f1": ring_f1 = value;
-      "ring_v2": ring_v2 = value;
-      "ring_f2": ring_f2 = value;
-      "preset_level": preset_level = value;
-      "ready_delay": ready_delay = value;
-      default: $fatal(1, "loop_model: unknown parameter %s", name);
-    endcase
+    if (name == "vdd") vdd = value;
+    else if (name == "vref") vref = value;
+    else if (name == "charge_rate") charge_rate = value;
+    else if (name == "vend_offset") vend_offset = value;
+    else if (name == "pole_s") pole_s = value;
+    else if (name == "pole_hold") pole_hold = value;
+    else if (name == "gm_per_cl") gm_per_cl = value;
+    else if (name == "slew") slew = value;
+    else if (name == "offset") offset = value;
+    else if (name == "ring_floor") ring_floor = value;
+    else if (name == "ring_top") ring_top = value;
+    else if (name == "ring_v1") ring_v1 = value;
+    else if (name == "ring_f1") ring_f1 = value;
+    else if (name == "ring_v2") ring_v2 = value;
+    else if (name == "ring_f2") ring_f2 = value;
+    else if (name == "preset_level") preset_level = value;
+    else if (name == "ready_delay") ready_delay = value;
+    else $fatal(1, "loop_model: unknown parameter %s", name);
   endtask
 
   // Fit the ring law through the two points
@@ -181,7 +180,8 @@ module loop_model (
 
   // Open-loop response around the present state
   // The loop is broken at vctrl: the ring sees the locked level plus a small sine of the given number of
-  // cycles per period, and the amplifier's increments of vctrl are collected instead of applied. The result
+  // cycles per period, and the amplifier's increments of vctrl are collected instead of applied. The sine
+  // starts an eighth of a turn in, so that it does not vanish at two cycles per period. The result
   // is the loop gain L, with the closed loop 1 / (1 + L), so the phase margin is 180 degrees plus its angle.
   task automatic open_loop_gain(input real cycles_per_period, output real magnitude, output real phase_deg);
     real pi;
@@ -222,7 +222,7 @@ module loop_model (
     inc_re = 0.0;
     inc_im = 0.0;
     for (integer n = 0; n < total; n++) begin
-      drive = amplitude * $sin(theta * n);
+      drive = amplitude * $sin(theta * n + 0.25 * pi);
       period = 1.0 / ring_frequency(level + drive);
       increment = amplifier_rate(held) * period;
       advance_converter(end_voltage, held, period);

@@ -16,48 +16,29 @@ namespace eval loop {
     variable converter_cycles 36
 }
 
-# Solve a small linear system by elimination with pivoting
-proc loop::solve {matrix vector} {
-    set size [llength $vector]
-    for {set row 0} {$row < $size} {incr row} {
-        lappend matrix_rows [concat [lindex $matrix $row] [lindex $vector $row]]
+# Least-squares line y = slope x + intercept
+proc loop::line_fit {xs ys} {
+    set count [llength $xs]
+    set sum_x 0.0
+    set sum_y 0.0
+    set sum_xx 0.0
+    set sum_xy 0.0
+    foreach x $xs y $ys {
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+        set sum_xx [expr {$sum_xx + $x * $x}]
+        set sum_xy [expr {$sum_xy + $x * $y}]
     }
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row $column} {$row < $size} {incr row} {
-            if {abs([lindex $matrix_rows $row $column]) > abs([lindex $matrix_rows $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {abs([lindex $matrix_rows $pivot $column]) < 1e-300} {
-            measure::fail "singular system in a fit"
-        }
-        set swap [lindex $matrix_rows $pivot]
-        lset matrix_rows $pivot [lindex $matrix_rows $column]
-        lset matrix_rows $column $swap
-        for {set row 0} {$row < $size} {incr row} {
-            if {$row == $column} {
-                continue
-            }
-            set factor [expr {[lindex $matrix_rows $row $column] / [lindex $matrix_rows $column $column]}]
-            set updated {}
-            foreach value [lindex $matrix_rows $row] pivot_value [lindex $matrix_rows $column] {
-                lappend updated [expr {$value - $factor * $pivot_value}]
-            }
-            lset matrix_rows $row $updated
-        }
+    set determinant [expr {$count * $sum_xx - $sum_x * $sum_x}]
+    if {abs($determinant) <= 1e-12 * max($count * $sum_xx, 1e-300)} {
+        measure::fail "a pole fit has samples that do not move"
     }
-    set result {}
-    for {set row 0} {$row < $size} {incr row} {
-        lappend result [expr {[lindex $matrix_rows $row $size] / [lindex $matrix_rows $row $row]}]
-    }
-    return $result
+    set slope [expr {($count * $sum_xy - $sum_x * $sum_y) / $determinant}]
+    return [list $slope [expr {($sum_y - $slope * $sum_x) / $count}]]
 }
 
-# Fit two per-cycle poles to a settling sequence
-# The samples follow x(k) = c1 x(k-1) + c2 x(k-2) + c0 once the input is constant, and the poles are the roots
-# of z^2 - c1 z - c2, returned larger first.
-proc loop::two_poles {samples} {
+# Check the samples of a pole fit
+proc loop::check_samples {samples} {
     if {[llength $samples] < 6} {
         measure::fail "a pole fit needs six samples or more, got [llength $samples]"
     }
@@ -66,49 +47,50 @@ proc loop::two_poles {samples} {
             measure::fail "a pole fit sample is not a number: $value"
         }
     }
+}
 
-    # Accumulate the normal equations
-    set matrix {{0 0 0} {0 0 0} {0 0 0}}
-    set vector {0 0 0}
-    for {set k 2} {$k < [llength $samples]} {incr k} {
-        set row [list [lindex $samples [expr {$k - 1}]] [lindex $samples [expr {$k - 2}]] 1.0]
-        set target [lindex $samples $k]
-        for {set i 0} {$i < 3} {incr i} {
-            for {set j 0} {$j < 3} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $row $i] * [lindex $row $j]}]
-            }
-            lset vector $i [expr {[lindex $vector $i] + [lindex $row $i] * $target}]
-        }
+# Check that a fitted pole settles without ringing
+proc loop::check_pole {pole what} {
+    if {$pole < 0.0 || $pole >= 1.0} {
+        measure::fail [format "the %s pole lies at %.4g, outside \[0, 1)" $what $pole]
     }
-    lassign [solve $matrix $vector] c1 c2
+    return $pole
+}
 
-    # Take the roots
-    set discriminant [expr {$c1 * $c1 + 4.0 * $c2}]
-    if {$discriminant < 0} {
-        measure::fail [format "the step response rings (complex poles, c1 %.4g, c2 %.4g)" $c1 $c2]
+# Pole of node s from its settling samples
+# Once the input is constant, each sample is the pole times the one before plus a constant.
+proc loop::node_pole {samples} {
+    check_samples $samples
+    lassign [line_fit [lrange $samples 0 end-1] [lrange $samples 1 end]] pole
+    return [check_pole $pole "node s"]
+}
+
+# Pole of the hold from the held samples and the ends of node s
+# The hold shares charge once a cycle, so held(k) - end(k) is the pole times held(k - 1) - end(k), plus the
+# constant offset of the switch charge.
+proc loop::hold_pole {ends helds} {
+    check_samples $ends
+    check_samples $helds
+    if {[llength $helds] != [llength $ends] + 1} {
+        measure::fail "the hold fit needs one held sample before the first end"
     }
-    set larger [expr {($c1 + sqrt($discriminant)) / 2.0}]
-    set smaller [expr {($c1 - sqrt($discriminant)) / 2.0}]
-    foreach pole [list $larger $smaller] {
-        if {abs($pole) >= 1.0} {
-            measure::fail [format "a pole of the step response lies at %.4g, outside the unit circle" $pole]
-        }
+    set xs {}
+    set ys {}
+    foreach end $ends before [lrange $helds 0 end-1] after [lrange $helds 1 end] {
+        lappend xs [expr {$before - $end}]
+        lappend ys [expr {$after - $end}]
     }
-    return [list $larger $smaller]
+    lassign [line_fit $xs $ys] pole
+    return [check_pole $pole hold]
 }
 
 # Read the converter deck's log
 proc loop::converter_parameters {text} {
     variable step_cycle
     variable converter_cycles
-    set values [dict create]
-    foreach name {r_ohm c_f f1_hz f2_hz vsample2_v} {
-        if {![regexp -line "^$name = (\\S+)\\s*\$" $text -> value] || ![measure::is_number $value]} {
-            measure::fail "the converter log has no $name"
-        }
-        dict set values $name [expr {double($value)}]
-    }
+    set values [printed $text {r_ohm c_f f1_hz f2_hz vsample2_v ready_delay_s} converter]
     set cycles [regexp -all -line -inline {^cycle\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $text]
+    set ends {}
     set vsample {}
     set vref {}
     set count 0
@@ -121,6 +103,7 @@ proc loop::converter_parameters {text} {
         if {int($k) != $count} {
             measure::fail "the converter log has cycle $k where cycle $count was due"
         }
+        lappend ends [expr {double($end)}]
         lappend vsample [expr {double($held)}]
         lappend vref [expr {double($reference)}]
         incr count
@@ -147,10 +130,12 @@ proc loop::converter_parameters {text} {
     dict set values vend_offset [expr {$vsample1 - $charge_rate / $f1}]
     dict set values vref [lindex $vref $before]
 
-    # Poles from the step response, from the second cycle after the step on
-    lassign [two_poles [lrange $vsample [expr {$step_cycle + 2}] end]] pole_s pole_hold
-    dict set values pole_s $pole_s
-    dict set values pole_hold $pole_hold
+    # Poles from the step response
+    # The step starts with p1 of its first cycle, so that cycle's end of node s holds only part of it and the
+    # fit of node s starts one cycle later.
+    dict set values pole_s [node_pole [lrange $ends [expr {$step_cycle + 1}] end]]
+    set before_step [expr {$step_cycle - 1}]
+    dict set values pole_hold [hold_pole [lrange $ends $step_cycle end] [lrange $vsample $before_step end]]
     return $values
 }
 
@@ -230,4 +215,85 @@ proc loop::write_parameters {path parameters} {
         puts $channel [format "%s %.9e" $name [dict get $parameters $name]]
     }
     close $channel
+}
+
+# Read the figures that a log prints as "name = value"
+proc loop::printed {text names what} {
+    set values [dict create]
+    foreach name $names {
+        set found [regexp -all -line -inline "^$name = (\\S+)\\s*\$" $text]
+        if {[llength $found] == 0} {
+            measure::fail "the $what log has no $name"
+        }
+        if {[llength $found] > 2} {
+            measure::fail "the $what log prints $name more than once"
+        }
+        set value [lindex $found 1]
+        if {![measure::is_number $value]} {
+            measure::fail "the $what log has a garbled $name: $value"
+        }
+        dict set values $name [expr {double($value)}]
+    }
+    return $values
+}
+
+# Locked frequency of the balance
+# The loop settles where vsample, which falls as charge_rate times the period plus vend_offset, meets vref plus
+# the amplifier's input offset.
+proc loop::lock_frequency {converter offset} {
+    set held [expr {[dict get $converter vref] + $offset - [dict get $converter vend_offset]}]
+    if {$held <= 0} {
+        measure::fail [format "no period reaches vref %.4g V with offset %.4g V" [dict get $converter vref] $offset]
+    }
+    return [expr {[dict get $converter charge_rate] / $held}]
+}
+
+# Read the amplifier deck's log
+# The slew run steps the input by the sweep's end, so C_L is the output current there over the slew rate, and the
+# small-signal rate per volt of input is gm over C_L. The pair compresses toward its tail current as a tanh, and
+# the asymptote of the model's rate is chosen so that the tanh passes through the slew at that step.
+proc loop::amplifier_parameters {text} {
+    set values [printed $text {vref_v preset_v offset_v gm_s input_step_v saturated_a sink_a slew_v_per_s} \
+                    amplifier]
+    dict with values {}
+    if {$gm_s <= 0} {
+        measure::fail [format "the amplifier's gm at its crossing is %.4g S" $gm_s]
+    }
+    if {$slew_v_per_s <= 0 || $input_step_v <= 0} {
+        measure::fail [format "the amplifier's slew is %.4g V/s for a step of %.4g V" $slew_v_per_s $input_step_v]
+    }
+    if {$saturated_a <= 0 || $sink_a >= 0} {
+        measure::fail [format "the amplifier's output currents at the sweep's ends, %.4g A and %.4g A, do not\
+            have the signs of a source and a sink" $saturated_a $sink_a]
+    }
+    set load [expr {$saturated_a / $slew_v_per_s}]
+    set rate_per_volt [expr {$gm_s / $load}]
+    set asymptote [tanh_asymptote [expr {$rate_per_volt * $input_step_v}] $slew_v_per_s]
+    return [dict create offset $offset_v slew $asymptote gm_per_cl $rate_per_volt preset_level $preset_v \
+                load_f $load]
+}
+
+# Asymptote a of a tanh with a (x / a) equal to value at x, for value under x
+# With no compression the curve is a line, and the asymptote is set at a hundred times x.
+proc loop::tanh_asymptote {linear value} {
+    if {$value >= 0.999 * $linear} {
+        return [expr {100.0 * $linear}]
+    }
+    set low $value
+    set high [expr {100.0 * $linear}]
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {$middle * tanh($linear / $middle) < $value} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# Read the loop model's figures
+proc loop::model_figures {text} {
+    return [printed $text {model_freq_hz model_lock_us vctrl_mv unity_gain_hz clock_to_unity phase_margin_deg} \
+                model]
 }

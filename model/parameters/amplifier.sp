@@ -54,17 +54,19 @@ let slope = deriv(i(vout))
 meas dc gm find slope at=crossing
 let offset = crossing - $vref_s
 let last = length(i(vout)) - 1
-let saturated = i(vout)[last]
+let source_end = i(vout)[last]
+let sink_end = i(vout)[0]
 echo "offset_v = $&offset"
 echo "gm_s = $&gm"
-echo "saturated_a = $&saturated"
-echo "sink_a = $&i(vout)[0]"
+echo "input_step_v = 0.06"
+echo "saturated_a = $&source_end"
+echo "sink_a = $&sink_end"
 
 * slew of vctrl2
 alterparam vlow = $low_s
 alterparam vhigh = $high_s
 reset
-tran 50n 300u
+tran 50n 600u
 meas tran t_from when v(vctrl2)=0.05 rise=1
 meas tran t_to when v(vctrl2)=0.15 rise=1
 let slew = 0.1/(t_to - t_from)

@@ -36,7 +36,7 @@ xcc cc 0 timing_capacitor_copy
 
 .control
 set num_threads=1
-save v(s) v(vsample) v(vref) i(vrc) i(vcc)
+save v(vdd) v(s) v(vsample) v(vref) v(ready) i(vrc) i(vcc)
 
 * resistor copy at 70 mV, near vref at every corner
 op
@@ -67,6 +67,10 @@ echo "c_f = $c_s"
 alterparam fclk = $f1_s
 reset
 tran 10n $stop1_s
+let half = v(vdd)[0]/2
+meas tran ready_at when v(ready)=half rise=1
+let ready_delay = ready_at - 2.005u
+echo "ready_delay_s = $&ready_delay"
 let k = 0
 while k < 36
   let t_end = 80u + k*$per1_s + $per1_s/2 - 150n - 1n

@@ -1,0 +1,14 @@
+# Loop phase margin from the model
+
+source [file join [file dirname [file normalize [info script]]] loop_runs.tcl]
+
+measure::main {
+    set environment [runs::environment]
+    set parameters [runs::parameters $environment]
+    set figures [runs::model $environment]
+
+    puts "model: the figures below are from the real-number loop model with the block parameters above"
+    foreach key {model_freq_hz model_lock_us vctrl_mv unity_gain_hz clock_to_unity phase_margin_deg} {
+        puts [format "%s = %.6g" $key [dict get $figures $key]]
+    }
+}
