@@ -7,6 +7,9 @@ measure::main {
     set run [dict get $environment run]
     set parameters [runs::parameters $environment]
     set model [runs::model $environment]
+    if {[dict get $model model_locked] == 0} {
+        measure::fail "the loop model did not lock within 1% before its stop at 1.5 ms"
+    }
     set model_frequency [dict get $model model_freq_hz]
     puts [format "agreement: the loop model locks at %.6g Hz" $model_frequency]
 

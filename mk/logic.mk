@@ -44,11 +44,26 @@ $(LOGIC_BUILD)/wake_logic_tb.vvp: tests/logic/wake_logic_tb.sv rtl/wake_logic.sv
 $(LOGIC_BUILD)/wake_logic_gate_tb.vvp: tests/logic/wake_logic_tb.sv $(LOGIC_BUILD)/wake_logic.v
 	@$(call LOGIC_IVERILOG,-o $@ -s wake_logic_tb $^ $(LOGIC_CELL_VERILOG))
 
-logic-test: $(LOGIC_BUILD)/wake_logic_tb.vvp $(LOGIC_BUILD)/wake_logic_gate_tb.vvp
+$(LOGIC_BUILD)/wake_logic_model_tb.vvp: tests/logic/wake_logic_model_tb.sv model/loop_model.sv rtl/wake_logic.sv
+	@mkdir -p $(LOGIC_BUILD)
+	@$(call LOGIC_IVERILOG,-o $@ -s wake_logic_model_tb $^ $(LOGIC_CELL_VERILOG))
+
+$(LOGIC_BUILD)/wake_logic_reset_tb.vvp: tests/logic/wake_logic_reset_tb.sv $(LOGIC_BUILD)/wake_logic.v
+	@$(call LOGIC_IVERILOG,-o $@ -s wake_logic_reset_tb $^ $(LOGIC_CELL_VERILOG))
+
+# The last two tests print their figure only once they have run to the end, so a crash leaves no line to pass grep
+logic-test: $(LOGIC_BUILD)/wake_logic_tb.vvp $(LOGIC_BUILD)/wake_logic_gate_tb.vvp \
+		$(LOGIC_BUILD)/wake_logic_model_tb.vvp $(LOGIC_BUILD)/wake_logic_reset_tb.vvp
 	@echo "wake_logic testbench on the RTL"
 	vvp -n $(LOGIC_BUILD)/wake_logic_tb.vvp
 	@echo "wake_logic testbench on the synthesised netlist"
 	vvp -n $(LOGIC_BUILD)/wake_logic_gate_tb.vvp
+	@echo "wake_logic testbench around the loop model"
+	vvp -n $(LOGIC_BUILD)/wake_logic_model_tb.vvp | tee $(LOGIC_BUILD)/wake_logic_model_tb.log
+	@grep -qx 'failures 0' $(LOGIC_BUILD)/wake_logic_model_tb.log
+	@echo "wake_logic reset test on the synthesised netlist"
+	vvp -n $(LOGIC_BUILD)/wake_logic_reset_tb.vvp | tee $(LOGIC_BUILD)/wake_logic_reset_tb.log
+	@grep -qx 'unknown_outputs 0' $(LOGIC_BUILD)/wake_logic_reset_tb.log
 
 logic-cosim-test: $(LOGIC_BUILD)/wake_logic_cosim.spice
 	@echo "co-simulating the hold-off in ngspice"

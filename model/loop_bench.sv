@@ -98,12 +98,20 @@ module loop_bench;
     #((StopTime - EnableTime) * 1.0e9);
     if (edges < FinalCycles + 2) $fatal(1, "loop_bench: only %0d clk cycles", edges);
 
+    // Phase margin around the lock point
+    unity_crossing(cycles_per_period, phase);
+    $display("balance_hz = %.6e", model.balance_frequency());
+    $display("unity_gain_hz = %.6e", model.balance_frequency() / cycles_per_period);
+    $display("clock_to_unity = %.3f", cycles_per_period);
+    $display("phase_margin_deg = %.3f", 180.0 + phase);
+
     // Final frequency over the last cycles
     final_frequency = 0.0;
     for (int k = edges - FinalCycles; k < edges; k++) final_frequency += cycle_frequency(k);
     final_frequency /= FinalCycles;
 
     // Lock time to within 1%
+    // A lock later than the stop less 100 us and the final cycles leaves the transient without lock figures.
     lock_time = EnableTime;
     first = 1;
     for (int k = 1; k < edges; k++)
@@ -111,18 +119,16 @@ module loop_bench;
         lock_time = edge_time[k];
         first = k;
       end
-    if (lock_time > StopTime - 100.0e-6 - FinalCycles / final_frequency)
-      $fatal(1, "loop_bench: cycle %0d at %g s is still outside 1%% of the final frequency", first, lock_time);
-
-    // Phase margin around lock
-    unity_crossing(cycles_per_period, phase);
-
-    $display("model_freq_hz = %.6e", final_frequency);
-    $display("model_lock_us = %.3f", (lock_time - EnableTime) * 1.0e6);
-    $display("vctrl_mv = %.3f", model.vctrl * 1.0e3);
-    $display("unity_gain_hz = %.6e", final_frequency / cycles_per_period);
-    $display("clock_to_unity = %.3f", cycles_per_period);
-    $display("phase_margin_deg = %.3f", 180.0 + phase);
+    if (lock_time > StopTime - 100.0e-6 - FinalCycles / final_frequency) begin
+      $display("loop_bench: cycle %0d at %.1f us is still outside 1%% of the final frequency", first,
+               lock_time * 1.0e6);
+      $display("model_locked = 0");
+    end else begin
+      $display("model_locked = 1");
+      $display("model_freq_hz = %.6e", final_frequency);
+      $display("model_lock_us = %.3f", (lock_time - EnableTime) * 1.0e6);
+      $display("vctrl_mv = %.3f", model.vctrl * 1.0e3);
+    end
     if (trace != 0) $fclose(trace);
     $finish;
   end

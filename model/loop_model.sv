@@ -9,25 +9,26 @@ module loop_model (
 );
 
   // Block parameters
-  // The defaults are round figures near the typical corner. A file given with +loop_parameters=FILE
-  // replaces them, one "name value" line each, as the model bench writes it.
+  // The defaults are the typical corner's, as the model bench extracted them (signoff sim of bench model at
+  // typ on revision 8b1aca2). A file given with +loop_parameters=FILE replaces them, one "name value" line
+  // each, as the model bench writes it.
   real vdd = 1.2;
-  real vref = 0.0710;
-  real charge_rate = 7.08e3;
-  real vend_offset = 0.0;
-  real pole_s = 0.30;
-  real pole_hold = 0.30;
-  real gm_per_cl = 3.0e2;
-  real slew = 1.0e3;
-  real offset = 0.0;
-  real ring_floor = 35.0e3;
-  real ring_top = 220.0e3;
-  real ring_v1 = 0.18;
-  real ring_f1 = 80.0e3;
-  real ring_v2 = 0.20;
-  real ring_f2 = 120.0e3;
-  real preset_level = 0.15;
-  real ready_delay = 20.0e-6;
+  real vref = 0.07869;
+  real charge_rate = 7877;
+  real vend_offset = -0.000191;
+  real pole_s = 0.5693;
+  real pole_hold = 0.2394;
+  real gm_per_cl = 1.228e4;
+  real slew = 1080;
+  real offset = -7.416e-5;
+  real ring_floor = 1.263e4;
+  real ring_top = 2.1e5;
+  real ring_v1 = 0.2;
+  real ring_f1 = 7.98e4;
+  real ring_v2 = 0.22;
+  real ring_f2 = 1.174e5;
+  real preset_level = 0.1765;
+  real ready_delay = 1.635e-5;
 
   // Derived ring constants
   real ring_span;
@@ -105,6 +106,22 @@ module loop_model (
     return ring_floor + 1.0 / (1.0 / control + 1.0 / ring_span);
   endfunction
 
+  // Frequency at which the balance holds
+  // vsample settles at charge_rate times the period plus vend_offset, and the amplifier stops where vsample
+  // is vref plus its offset.
+  function automatic real balance_frequency;
+    if (vref + offset - vend_offset <= 0.0)
+      $fatal(1, "loop_model: no period brings vsample to vref %g V with offset %g V", vref, offset);
+    return charge_rate / (vref + offset - vend_offset);
+  endfunction
+
+  // vctrl at which the ring runs at a frequency
+  function automatic real ring_level(input real f);
+    if (f <= ring_floor || f >= ring_top)
+      $fatal(1, "loop_model: %g Hz lies outside the ring's floor %g Hz and top %g Hz", f, ring_floor, ring_top);
+    return ring_v1 + ring_slope * $ln(control_part(f) / ring_base);
+  endfunction
+
   // Rate of vctrl from the amplifier
   // The output current of the subthreshold pair saturates at the tail current as a tanh of its input.
   function automatic real amplifier_rate(input real held);
@@ -178,8 +195,9 @@ module loop_model (
     end
   end
 
-  // Open-loop response around the present state
-  // The loop is broken at vctrl: the ring sees the locked level plus a small sine of the given number of
+  // Open-loop response around the lock point
+  // The lock point is that of the balance, whatever state the transient reached, so a slow loop still gets
+  // its margin. The loop is broken at vctrl: the ring sees the lock level plus a small sine of the given number of
   // cycles per period, and the amplifier's increments of vctrl are collected instead of applied. The sine
   // starts an eighth of a turn in, so that it does not vanish at two cycles per period. The result
   // is the loop gain L, with the closed loop 1 / (1 + L), so the phase margin is 180 degrees plus its angle.
@@ -212,9 +230,9 @@ module loop_model (
     pi = 3.14159265358979;
     theta = 2.0 * pi / cycles_per_period;
     amplitude = 1.0e-5;
-    level = vctrl;
-    end_voltage = vend;
-    held = vsample;
+    level = ring_level(balance_frequency());
+    end_voltage = charge_rate / balance_frequency() + vend_offset;
+    held = end_voltage;
     settle = 40 + $rtoi(4.0 * cycles_per_period);
     total = settle + $rtoi(20.0 * cycles_per_period + 0.5);
     drive_re = 0.0;

@@ -293,7 +293,17 @@ proc loop::tanh_asymptote {linear value} {
 }
 
 # Read the loop model's figures
+# The lock figures are printed only when the transient locked, and model_locked says which.
 proc loop::model_figures {text} {
-    return [printed $text {model_freq_hz model_lock_us vctrl_mv unity_gain_hz clock_to_unity phase_margin_deg} \
-                model]
+    set figures [printed $text {balance_hz unity_gain_hz clock_to_unity phase_margin_deg model_locked} model]
+    switch -- [dict get $figures model_locked] {
+        0.0 {}
+        1.0 {
+            set figures [dict merge $figures [printed $text {model_freq_hz model_lock_us vctrl_mv} model]]
+        }
+        default {
+            measure::fail "the model log has model_locked = [dict get $figures model_locked], not 0 or 1"
+        }
+    }
+    return $figures
 }

@@ -4,7 +4,13 @@ yosys -import
 
 set root [pwd]
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-set build $root/build/logic
+
+# Write into LOGIC_BUILD when it is set, as a command bench does
+if {[info exists ::env(LOGIC_BUILD)] && $::env(LOGIC_BUILD) ne ""} {
+    set build $::env(LOGIC_BUILD)
+} else {
+    set build $root/build/logic
+}
 file mkdir $build
 
 # Read the cells and the design

@@ -268,9 +268,28 @@ test loop-5.1 {lock frequency of the balance with an offset} -body {
         [near [loop::lock_frequency $converter -1e-4] [expr {8000.0 / 0.0801}] 1e-12]
 } -result {}
 
-test loop-5.2 {model log missing the phase margin fails} -body {
-    set text "model_freq_hz = 9.99e4\nmodel_lock_us = 277\nvctrl_mv = 211\nunity_gain_hz = 2800\nclock_to_unity = 35.7\n"
-    fails_with {no phase_margin_deg} {loop::model_figures $text}
+set model_log "balance_hz = 9.99e4\nunity_gain_hz = 2800\nclock_to_unity = 35.7\nphase_margin_deg = 59.5\n"
+
+test loop-5.2 {model log of a locked run} -body {
+    set figures [loop::model_figures "${model_log}model_locked = 1\nmodel_freq_hz = 9.99e4\nmodel_lock_us = 277\nvctrl_mv = 211\n"]
+    near [list [dict get $figures phase_margin_deg] [dict get $figures model_lock_us]] {59.5 277} 0
+} -result {}
+
+test loop-5.3 {model log of a run that did not lock keeps its margin} -body {
+    set figures [loop::model_figures "${model_log}model_locked = 0\n"]
+    list [dict get $figures phase_margin_deg] [dict exists $figures model_freq_hz]
+} -result {59.5 0}
+
+test loop-5.4 {locked model log missing its frequency fails} -body {
+    fails_with {no model_freq_hz} {loop::model_figures "${model_log}model_locked = 1\nmodel_lock_us = 277\nvctrl_mv = 211\n"}
+} -result {}
+
+test loop-5.5 {model log missing the phase margin fails} -body {
+    fails_with {no phase_margin_deg} {loop::model_figures [regsub -line {^phase_margin_deg.*$} "${model_log}model_locked = 0\n" {}]}
+} -result {}
+
+test loop-5.6 {model log with a garbled lock flag fails} -body {
+    fails_with {not 0 or 1} {loop::model_figures "${model_log}model_locked = 2\n"}
 } -result {}
 
 remove_cases
