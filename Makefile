@@ -10,6 +10,7 @@ all: synth cosim
 include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
 
 # Lock the whole circuit at the typical corner and print its main figures
 lock: all

@@ -1,0 +1,7 @@
+# Wake logic global routing layers
+
+# Reserve 30% of the tracks on every layer
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+
+# Route signals between the platform's layers
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
