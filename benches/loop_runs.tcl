@@ -5,6 +5,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] s
 namespace eval runs {
     variable root [pwd]
     variable name [file rootname [file tail $::argv0]]
+    variable converter {}
 }
 
 # Read the signoff environment
@@ -100,7 +101,7 @@ proc runs::parameters {environment} {
 
     # Converter charge and its two poles
     write_deck $root/model/parameters/converter.sp converter.sp $environment
-    set converter [loop::converter_parameters [ngspice converter.sp $environment]]
+    variable converter [loop::converter_parameters [ngspice converter.sp $environment]]
 
     # Ring frequency against vctrl
     write_deck $root/model/parameters/ring.sp ring.sp $environment

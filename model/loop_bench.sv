@@ -35,6 +35,10 @@ module loop_bench;
       .preset(preset)
   );
 
+  // Record when the logic releases preset
+  real preset_fall = -1.0;
+  always @(negedge preset) if (preset_fall < 0.0 && en === 1'b1) preset_fall = $realtime * 1.0e-9;
+
   // Record the rising edges of clk
   always @(posedge clk) begin
     if (edges == MaxCycles) $fatal(1, "loop_bench: more than %0d cycles", MaxCycles);
@@ -104,6 +108,8 @@ module loop_bench;
     $display("unity_gain_hz = %.6e", model.balance_frequency() / cycles_per_period);
     $display("clock_to_unity = %.3f", cycles_per_period);
     $display("phase_margin_deg = %.3f", 180.0 + phase);
+    if (preset_fall < 0.0) $fatal(1, "loop_bench: the logic never released preset");
+    $display("preset_release_us = %.3f", (preset_fall - EnableTime) * 1.0e6);
 
     // Final frequency over the last cycles
     final_frequency = 0.0;

@@ -61,7 +61,7 @@ module loop_model (
     end
   endtask
 
-  // Icarus mismatches a case on strings, so the names are compared one by one
+  // Icarus 13 compares a case on strings with mismatched widths, so the names are compared one by one
   task automatic set_parameter(input string name, input real value);
     if (name == "vdd") vdd = value;
     else if (name == "vref") vref = value;

@@ -295,7 +295,8 @@ proc loop::tanh_asymptote {linear value} {
 # Read the loop model's figures
 # The lock figures are printed only when the transient locked, and model_locked says which.
 proc loop::model_figures {text} {
-    set figures [printed $text {balance_hz unity_gain_hz clock_to_unity phase_margin_deg model_locked} model]
+    set figures [printed $text {balance_hz unity_gain_hz clock_to_unity phase_margin_deg preset_release_us \
+                                    model_locked} model]
     switch -- [dict get $figures model_locked] {
         0.0 {}
         1.0 {

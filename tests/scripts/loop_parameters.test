@@ -269,6 +269,7 @@ test loop-5.1 {lock frequency of the balance with an offset} -body {
 } -result {}
 
 set model_log "balance_hz = 9.99e4\nunity_gain_hz = 2800\nclock_to_unity = 35.7\nphase_margin_deg = 59.5\n"
+append model_log "preset_release_us = 32.1\n"
 
 test loop-5.2 {model log of a locked run} -body {
     set figures [loop::model_figures "${model_log}model_locked = 1\nmodel_freq_hz = 9.99e4\nmodel_lock_us = 277\nvctrl_mv = 211\n"]
