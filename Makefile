@@ -11,6 +11,7 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/flow.mk
+include mk/datasheet.mk
 
 # Lock the whole circuit at the typical corner and print its main figures
 lock: all
