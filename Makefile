@@ -23,7 +23,7 @@ unit-test: all
 	tclsh tests/run_tests.tcl
 
 # Run every sign-off configuration
-signoff: all layout
+signoff: all layout flow
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

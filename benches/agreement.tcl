@@ -24,14 +24,14 @@ measure::main {
     puts -nonewline $channel $deck
     close $channel
     set columns {en v(en) clk v(clk) p1 v(p1) p2 v(p2) ready v(ready) vctrl v(vctrl)}
-    set retries [segments::run $environment $run/lock_core.sp 1.2e-3 100e-6 100e-6 $columns lock.dat \
+    set retries [segments::run $environment $run/lock_core.sp 1.5e-3 100e-6 100e-6 $columns lock.dat \
                      "Loop model agreement lock"]
     puts "agreement: $retries segments of the core lock were run again after a stop"
     set channel [open $run/lock.par w]
     puts $channel "vdd = [dict get $environment vdd]"
     puts $channel "r_ohm = [dict get $runs::converter r_ohm]"
     puts $channel "c_f = [dict get $runs::converter c_f]"
-    puts $channel "t_stop = 1.2e-3"
+    puts $channel "t_stop = 1.5e-3"
     close $channel
     set ::env(SIGNOFF_DIR) $run
     if {[catch {exec tclsh scripts/lock_figures.tcl 2>@1} output]} {

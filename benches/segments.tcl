@@ -122,8 +122,9 @@ proc segments::replay_logic {run cycles} {
 }
 
 # Run a deck's transient in segments
-# The deck holds the circuit only. Each segment starts from the node voltages that the one before wrote
-# (.ic, so the operating point fills in the devices' inner nodes), with the deck's pwl sources shifted to its
+# The deck holds the circuit only, and its own .ic lines start the first segment. Each later segment starts
+# from the node voltages that the one before wrote (.ic, so the operating point fills in the devices' inner
+# nodes), with the deck's pwl sources shifted to its
 # start and the co-simulated logic replayed to its cycle count. ngspice 45 restarts a rejected step of the
 # kit's OSDI transistors from the failed Newton iterate, where the gate current model can return NaN, so any
 # fast edge can stop a long run on 'timestep too small'. A segment that stops is run again from the same
@@ -172,6 +173,7 @@ proc segments::run {environment deck stop first length columns output {title "se
         set span [expr {[lindex [concat $starts $stop] [expr {$index + 1}]] - $t0}]
         set text [shift_sources $body $t0]
         if {$index > 0} {
+            regsub -all -line {^\.ic .*$} $text {} text
             append text "\n.include state_[expr {$index - 1}].ic"
             if {$logic} {
                 lassign $logic_state cycles level wake preset

@@ -35,8 +35,10 @@ First review
    * - R3
      - The stock flow fills with decap cells, which leak about 50 pA/um2 and break rule M1.b.
      - high
-     - FILL_CELLS holds plain fill cells only, and the current bench moves to the routed netlist once it exists.
-     - flow rows, not built
+     - FILL_CELLS holds plain fill cells only, and the current bench runs the routed netlist of the logic.
+     - flow_route, flow_setup and flow_hold rows (flow bench), met in a ``signoff sim`` of the flow bench
+       (0 violations, 989 ns setup and 0.080 ns hold slack). The routed netlist holds 462 fill cells and no
+       decap cell
    * - R4
      - The iconv drain sits near 70 mV while the R-branch PMOS drain sits 0.3 V to 0.5 V below vdd, so the
        Early effect shifts the mirror ratio by 2% to 5%.
@@ -48,8 +50,11 @@ First review
      - Node s and the ping-pong hold are two discrete poles per cycle. With large hold capacitors the phase
        margin falls to about 44 degrees, which a single-delay model would miss.
      - medium
-     - C_H is 0.3 C (0.6 pF), C_H2 is 0.1 pF against C_H1 of 0.6 pF. The loop model is to carry both poles.
-     - loop_margin row, not built
+     - C_H is 0.3 C (0.6 pF), and C_H2 of 0.32 pF is about a third of C_H1 of 1.2 pF. The loop model takes
+       the pole of node s and the hold pole from a step response of the converter at each corner (0.57 and
+       0.24).
+     - loop_margin row (model bench), met at every corner, 54.4 to 65.4 degrees in ``signoff sim`` runs of the
+       model bench. The planted fault hold_capacitor_past_bound (C_H2 at 4 pF) gives 28.5 degrees at typical
    * - R6
      - At the slow corner the amplifier slews vctrl from vss for 350 us to 470 us, so lock takes up to 925 us.
      - medium
@@ -81,7 +86,8 @@ First review
      - A pin word caught in the middle of a change selects a 21 s period instead of 164 ms.
      - medium
      - A word is used only after two successive period-start samples agree.
-     - RTL testbench in tests/logic with skewed pin changes; logic_bench row not built
+     - logic_bench row (logic bench), met: the testbench around the loop model changes the pins with skewed
+       bits across each edge of the pin check, 0 failures of 209 checks
    * - R11
      - The error budget lines summed to 2.63%, leaving 0.37% for the extracted row.
      - medium
@@ -91,7 +97,8 @@ First review
      - A hold-off of 256 cycles is 0.62 ms at the fast corner, inside the 1 ms lock bound.
      - medium
      - The hold-off is 512 cycles, at least 3.1 ms at 165 kHz.
-     - RTL testbench in tests/logic; lock_time row
+     - logic_bench row, met: the first wake comes 515 cycles after release, and the loop model is within 1%
+       of its final frequency there. The planted fault holdoff_256 fails 34 checks; lock_time row
 
 Second review
 -------------
