@@ -134,7 +134,9 @@ measure::main {
     puts $deck ".include $root/$routed"
     puts $deck [join $state \n]
     close $deck
+    # The window stopped at the same instant, 11.85 us in, with 5, 4 and 6 ns ceilings, so it gets one try.
     dict set environment run $window
+    set segments::ceilings {5n}
     incr retries [segments::run $environment $window/current.sp 140e-6 35e-6 35e-6 \
                       {vdd v(vdd) clk v(xdut.clk) isup i(vsup)} window.dat \
                       "Wake-up timer supply current with the logic on transistors"]

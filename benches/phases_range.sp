@@ -34,39 +34,6 @@ cw_q q 0 2f
 cw_qn qn 0 2f
 cw_gclk gclk 0 5f
 
-* ring control through 100 kOhm, at vss for the floor
-vctl ctl 0 0
+* ring control through 100 kOhm, at vss for the floor and at vdd for the top (LEVEL)
+vctl ctl 0 LEVEL
 rctl ctl vctrl 100k
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(vdd) v(ck) v(p1) v(p2)
-
-* run the ring at its floor
-* The record holds seven floor periods at ss and 0 C after the start-up.
-* A 5 ns step ceiling resolves the clock edges into the cells. With a 50 ns ceiling, trapezoidal
-* integration rings on the cell nodes every step and stops at the first fast clock edge.
-tran 20n 700u 0 5n uic
-let vdd = v(vdd)
-let ck = v(ck)
-let p1 = v(p1)
-let p2 = v(p2)
-wrdata floor.dat vdd ck p1 p2
-
-* run the ring at its top
-let top = v(vdd)[length(v(vdd)) - 1]
-alter vctl dc = $&top
-* The record starts at 85 us, once the ring has reached its top, so that no start-up cycle counts. A 2 ns
-* step ceiling keeps the first attempt of each step across the snap of sc converging. With 5 ns the top run
-* stopped on 'timestep too small' at a snap at ss and 0 C.
-tran 20n 135u 85u 2n uic
-let vdd = v(vdd)
-let ck = v(ck)
-let p1 = v(p1)
-let p2 = v(p2)
-wrdata top.dat vdd ck p1 p2
-.endc
-
-.end

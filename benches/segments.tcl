@@ -4,7 +4,8 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] s
 
 namespace eval segments {
     variable root [pwd]
-    variable ceilings {5n 4n 6n 3n}
+    variable ceilings {10n 5n 4n 3n}
+    variable first_uic 0
 }
 
 # Value of a number with an SI suffix
@@ -128,12 +129,17 @@ proc segments::replay_logic {run cycles} {
 # start and the co-simulated logic replayed to its cycle count. ngspice 45 restarts a rejected step of the
 # kit's OSDI transistors from the failed Newton iterate, where the gate current model can return NaN, so any
 # fast edge can stop a long run on 'timestep too small'. A segment that stops is run again from the same
-# state with the next step ceiling of the list, and the run fails once every ceiling has stopped.
-# The first segment runs to FIRST and the others are LENGTH long. Returns the number of segments run again.
-# The columns, a list of name and vector pairs, are written to OUTPUT with the time of the whole run.
-proc segments::run {environment deck stop first length columns output {title "segment"}} {
+# state with the next step ceiling of the list, and the run fails once every ceiling has stopped. The 10 ns
+# ceiling comes first, because the lock bench at typical gave the same figures with it as with 5 ns (locked
+# frequency within 0.004%, gap within 0.2 ns) in 10.7 instead of 17 minutes of CPU.
+# The first segment runs to FIRST, from the deck's initial conditions alone (uic) if first_uic is set, and the
+# others are LENGTH long. Returns the number of segments run again.
+# The columns, a list of name and vector pairs, are written to OUTPUT with the time of the whole run. Where a
+# column is an expression, SAVES lists the vectors that it needs.
+proc segments::run {environment deck stop first length columns output {title "segment"} {saves {}}} {
     variable root
     variable ceilings
+    variable first_uic
     set name [file rootname [file tail $::argv0]]
     set run [dict get $environment run]
     set lines [split [string trimright [measure::slurp $deck] \n] \n]
@@ -144,7 +150,7 @@ proc segments::run {environment deck stop first length columns output {title "se
         }
         lappend body $line
     }
-    set body [join $body \n]
+    set body [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] [join $body \n]]
     set logic [regexp {build/logic/wake_logic_cosim\.spice} $body]
     set names {}
     set vectors {}
@@ -196,8 +202,8 @@ proc segments::run {environment deck stop first length columns output {title "se
             puts $channel $text
             puts $channel ".control
 set num_threads=1
-save [join $vectors]
-tran 20n [format %.6e $span] 0 $ceiling
+save [join [expr {[llength $saves] ? $saves : $vectors}]]
+tran 20n [format %.6e $span] 0 $ceiling[expr {$index == 0 && $first_uic ? " uic" : ""}]
 wrnodev state_$index.ic
 set wr_singlescale
 set wr_vecnames

@@ -24,21 +24,5 @@ rws0 ws0 0 10k
 xdut vdd 0 en ps3 ps2 ps1 ps0 ws3 ws2 ws1 ws0 wake wake_timer
 cwake wake 0 50f
 
+* charge tolerance of the lock bench
 .option chgtol=1e-16
-
-.control
-set num_threads=1
-save v(vdd) v(xdut.clk)
-* A 5 ns step ceiling and a charge tolerance of 0.1 fC, as in the lock bench.
-tran 50n 2.2m 0 5n
-echo "t_nom = 1.0e-3" > supply.par
-echo "t_low = 1.6e-3" >> supply.par
-echo "t_high = 2.2e-3" >> supply.par
-set wr_singlescale
-set wr_vecnames
-let vdd = v(vdd)
-let clk = v(xdut.clk)
-wrdata supply.dat vdd clk
-.endc
-
-.end
