@@ -96,3 +96,31 @@ that has no value from it stays pending with the time of the stop.
 
 The stress figures come from ngspice runs of copies of the phases_range deck made while designing (stress
 folder of the scratch runs), not from a sign-off run.
+
+## Long runs in segments
+
+Because a stop needs a failed first attempt at one particular step, a run that reaches the same instant
+with another history of steps passes it. The long benches (lock, supply, agreement, startup, phases_range
+and the lock part of the current bench) therefore run in segments of 100 us. Each segment writes its node
+voltages at its end (wrnodev), and the next starts from them as .ic values, so that the operating point
+fills in the inner nodes of the transistor models with every outer node held. A segment that stops runs
+again from the same state with the next step ceiling of a list (10, 5, 4 and 3 ns for the lock).
+
+Two tries were needed to make the restart faithful. Started with uic, the inner nodes of the OSDI models
+started at 0 V, which pulled vctrl by 1 mV and made clk ring at several MHz for 6 us. Started from the
+operating point with the .ic values held, the ring's edges in a run of two 100 us segments fell within
+10 ns of those of one 200 us run. The co-simulated logic has no node voltages, so each later segment
+compiles the Icarus model with the number of clk rising edges that the logic took since its release, and
+the model replays them 1 ps apart before it takes clk over. The bridge starts the logic's outputs low at
+the operating point, and a first try that carried a high preset into a segment pulled preset low for
+127 ns, so the first segment runs to 200 us, past the release of preset at every corner, and a later
+segment that would start with wake or preset high fails.
+
+With the segments the lock bench ran to 1.5 ms at every corner and met its rows, with 5, 1 and 0
+segments run again at typical, slow and fast (signoff sim of the lock bench). The 10 ns ceiling tried
+first gave a locked frequency within 0.004% and a gap within 0.2 ns of the 5 ns ceiling at typical, in
+10.7 instead of 17 minutes of CPU.
+
+The window of the current bench, with the routed logic on transistors, still stops 11.85 us after the
+locked state, at the same instant with 5, 4 and 6 ns ceilings, so that stop does not depend on the step
+history and is not of this kind.
