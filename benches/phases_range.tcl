@@ -25,12 +25,12 @@ measure::main {
     # Each run starts from the supply ramp alone (uic), because with en low the ring and the reference carry no
     # bias and their operating point did not converge at ss and 0 C. The floor record holds seven floor
     # periods at ss and 0 C after the start-up, and the top record starts at 85 us, once the ring has reached
-    # its top, so that no start-up cycle counts. A 5 ns ceiling resolves the clock edges into the cells, and
+    # its top, so that no start-up cycle counts. The floor run tries a 10 ns ceiling first, as the lock does, and
     # the top run tries 2 ns first, which kept the first attempt across the snap of sc converging at ss.
     set segments::first_uic 1
     set text [measure::slurp benches/phases_range.sp]
     set retries 0
-    foreach {case level stop first ceilings} {floor 0 700e-6 100e-6 {5n 4n 6n 3n} top {{vdd}} 135e-6 85e-6 {2n 3n 1.5n 1n}} {
+    foreach {case level stop first ceilings} {floor 0 700e-6 100e-6 {10n 5n 4n 3n} top {{vdd}} 135e-6 85e-6 {2n 3n 1.5n 1n}} {
         set channel [open $run/phases_$case.sp w]
         puts -nonewline $channel [string map [list LEVEL $level] $text]
         close $channel

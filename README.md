@@ -33,7 +33,8 @@ hold, so the amplifier sees the voltage at which C left node s and not the sawto
 | phases | circuits/phases.spice, layout/phases.tcl | Two-unit starved sharpener with edge detectors that snap it across, one regenerative stage, minimum clock driver, cross-coupled NOR latch whose phases rise through starved pull-ups. Drawn |
 | timer_core | circuits/timer_core.spice | The five blocks wired, with estimated wire loads |
 | wake_timer | circuits/wake_timer.spice | timer_core and the synthesised wake logic |
-| wake_logic | rtl/wake_logic.sv | Reset synchroniser, 512-cycle hold-off, divider with gated stages, pin sampling |
+| wake_logic | rtl/wake_logic.sv, flow/ | Reset synchroniser, 512-cycle hold-off, divider with gated stages, pin sampling. Routed by the kit's stock OpenROAD flow with plain fill cells |
+| loop model | model/loop_model.sv | Real-number model of the loop, updated once per ring period: amplifier gain, offset and slew into C_L, ring frequency against vctrl (floor, exponential part, top), converter charge with the pole of node s and the hold pole. Its parameters at a corner come from the decks in model/parameters/ (+loop_parameters=FILE) |
 
 ## Ports of wake_timer
 
@@ -50,38 +51,44 @@ only after two successive samples agree.
 
 ## Results
 
-The timer's figures below are from `signoff run signoff/timer.toml` on this revision (Dec 25, 03:49 to 04:11,
-build/signoff/timer), which ended SIGNOFF FAIL before its pending list was brought up to date and gives SIGNOFF
-OPEN with the list as committed. They are on the schematics with estimated wire loads. The block figures marked
-extracted come from the sign-off run of each block's own configuration (Dec 25, 03:29 to 03:30, amplifier
-03:49), each of which ended SIGNOFF PASS.
+The timer's figures below are from `signoff run signoff/timer.toml` on revision 39cdccc (Dec 25, 08:37 to
+09:25, build/signoff/timer), on the schematics with estimated wire loads. The phases_range rows timed out at
+10 minutes in that run, and their figures come from `signoff sim signoff/timer.toml phases_range` of the next
+revision, which runs that bench with a 10 ns ceiling first and 20 minutes. The block figures marked extracted
+come from the sign-off run of each block's own configuration of an earlier revision, each of which ended
+SIGNOFF PASS. Loop-model figures are marked model.
 
-Several long transients of the timer stop on 'timestep too small' before their end. After a failed step,
-ngspice 45 restarts from the failed Newton iterate for the OSDI transistor models, and the gate current model
-of the kit's PSP 103 returns NaN there, so no smaller step can recover. Where a run stopped, the row has no
-value and is pending, and the figure read from the record before the stop is given in parentheses.
+The long transients run in segments of 100 us that start from the node voltages of the one before, because
+ngspice 45 restarts a rejected step of the kit's OSDI transistors from the failed Newton iterate, where the
+PSP 103 gate current model can return NaN. A segment that stops runs again with another step ceiling. The
+notes in doc/notes/ describe the cause and how the restart was checked against runs in one piece.
 
 | Row | Figure | Limit | State |
 |---|---|---|---|
-| freq_typ, locked frequency error at typical | no value, stop at 981 us (-0.28%, 99.74 kHz against 1/(RC) of 100.02 kHz, before the stop) | ±3% | pending |
-| freq_corners | +0.02% at fast; no value at typical and slow (stops at 981 us and 538 us) | ±3% | pending |
-| lock_time | 271 us at fast; no value at typical (about 450 us) and slow | 1000 us | pending |
-| gap | 77 ns at fast; no value at typical and slow | 20 ns min | pending |
-| supply_shift | no value, stop at 84 us | ±1% | pending |
+| freq_typ, locked frequency error at typical | -0.29% (99.73 kHz against 1/(RC) of 100.02 kHz) | ±3% | met |
+| freq_corners | -0.33% to +0.02% | ±3% | met |
+| lock_time | 271 us to 556 us (slow) | 1000 us | met |
+| gap | 77 ns (fast) to 197 ns | 20 ns min | met |
+| supply_shift | -0.11% | ±1% | met |
 | mismatch, 3 sigma of 50 samples | -4.61% to +3.61% | ±8% | met |
 | mismatch_budget (stretch) | -4.61% | ±4% | missed |
-| startup_time | 52.7 us at slow, 23.2 us at fast; no value at typical (stop at 384 us) | 100 us | pending |
-| startup_off | 0.004 nA at slow, 0.29 nA at fast; no value at typical | 1 nA | pending |
-| supply_current, supply_current_stretch | no value (the current bench's lock part stops at 84 us) | 250 nA, 120 nA | pending |
+| startup_time, startup_off | 23.2 us to 52.7 us, 0.004 nA to 0.29 nA | 100 us, 1 nA | met |
+| supply_current, supply_current_stretch | no value: the window with the logic on transistors stops 11.85 us in | 250 nA, 120 nA | pending |
+| core_current (stretch), analog core at typical | 118.1 nA (reference 42.0, amplifier 8.2, ring 58.8, phases 9.1) | 99 nA | missed |
+| loop_margin (model) | 54.4 to 65.4 degrees | 45 degrees min | met |
+| model_agreement (model against schematic) | +0.13% to +0.45% | ±1% | met |
+| logic_bench, logic_reset | 0 failures of 209 checks, 0 unknown outputs | 0, 0 | met |
+| flow_route, flow_setup, flow_hold | 0 violations, 989 ns, 0.080 ns | 0, 0 ns, 0 ns | met |
 | mirror_ratio, every corner at 1.08 V, 1.2 V and 1.32 V | -0.38% to -0.09% | ±0.5% | met |
 | mirror_cascode | -0.64 mV at most | ±50 mV | met |
 | phases_current | 5.4 nA to 22.3 nA (fast) | 25 nA | met |
-| preset_release, wake_idle | 42 us and 0 V at fast; no value at typical and slow | 1 us to 300 us, 0.12 V | pending |
-| missed_phases, vctrl_band | 0 and -7.9 mV at fast; no value at typical and slow | 0, ±15 mV | pending |
+| preset_release, wake_idle | 42 us to 136 us, 0 V | 1 us to 300 us, 0.12 V | met |
+| missed_phases, vctrl_band | 0, -7.9 mV to +8.2 mV | 0, ±15 mV | met |
 | ring_floor, ring_top | 0.126 to 0.165, 1.97 to 2.34 | 0.5 max, 1.5 to 2.5 | met |
-| phases_range (missed, gap, delay) | 0, 196 ns, 0.19 at slow; 0, 75 ns, 0.15 at fast; no value at typical (stop at 627 us) | 0, 20 ns, 0.25 | pending |
+| phases_range (missed, gap, delay) | 0, 74 ns (fast) to 217 ns, 0.15 to 0.19 | 0, 20 ns, 0.25 | met |
 | amplifier_offset | -0.26 mV to -0.09 mV | ±0.4 mV | met |
 | hold_droop | 0.04% to 0.10% | 0.3% | met |
+| freq_extracted | not run: timer.toml still simulates the schematics | ±3% | pending |
 | reference, extracted: iconv ratio | 0.10% to 0.46% | ±1% | met |
 | converter, extracted: transfer | -0.50% to -0.82% | ±2% | met |
 | converter, extracted: C_H parasitic on node s | 0.52% to 0.63% of C | 0.8% | met |
@@ -90,18 +97,21 @@ value and is pending, and the figure read from the record before the stop is giv
 | phases, extracted: missed, gap | 0, 168 ns to 288 ns | 0, 20 ns | met |
 
 Every block passes DRC, LVS and extraction in its own configuration, with zero LU.b and wide-line spacing
-violations from the project's rule scripts. A planted layout fault (iconv copies wired as R-branch diodes) is
-caught by LVS, and a planted mirror fault (the iconv cascode gate on vss) by mirror_ratio. The rows of the loop
-model, the logic testbench and the flow have no bench yet. The crossing corners (ff at 1.08 V and 70 C, ss with
-bcs passives, ff with wcs passives) are run by `make crossings` and tabled in doc/crossings.rst. Every open row
-and every part not built yet is listed with its reason in signoff/pending.
+violations from the project's rule scripts. The planted faults iconv_cascode_gate_on_vss and holdoff_256 are
+caught (mirror_ratio, logic_bench), and the layout fault is caught by LVS. The faults hold_capacitor_past_bound
+and startup_gate_on_vdd fail their rows at two corners and one corner but leave no value at slow, so signoff does
+not count them as caught. The crossing corners (ff at 1.08 V and 70 C, ss with bcs passives, ff with wcs
+passives) are run by `make crossings` and tabled in doc/crossings.rst. Every open row and every part not built
+yet is listed with its reason in signoff/pending, and the datasheet (doc/datasheet.rst) gives the electrical
+characteristics with the plots.
 
 ## Tools
 
 The project needs the `signoff` command, which judges every row of the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Yosys with read_slang,
-Icarus Verilog, Magic, KLayout's Python module in $PYTHON_EXE, Tcl 8.6 with tcllib, Python 3 and the IHP
-SG13G2 PDK under $PDK_ROOT.
+Icarus Verilog, Magic, OpenROAD with the stock flow under $FLOW_HOME, KLayout's Python module in $PYTHON_EXE,
+Tcl 8.6 with tcllib, Python 3 and the IHP SG13G2 PDK under $PDK_ROOT. The datasheet generator also needs
+gnuplot with the pngcairo terminal.
 
 ## Use
 
@@ -110,11 +120,17 @@ and the supply current:
 
     make lock
 
-On this revision the typical lock run stops on 'timestep too small' at 981 us and the current bench at 84 us
-(see Results), so both print the stop in place of their figures.
+The lock prints its locked frequency and its error against 1/(RC). On this revision the current bench locks
+too, but its window with the logic on transistors stops 11.85 us in (see Results), so it prints the stop in
+place of the supply current. The analog core's own current is printed by
+`signoff sim signoff/timer.toml current_split --corner typ`.
 
 Run the tests, the logic testbench and a whole `signoff run` on every configuration in signoff/:
 
     make check
 
 Both commands build the synthesised logic and its co-simulation model from source first.
+
+Make the datasheet's table and plots from a sign-off run of the timer and name the revision that made it:
+
+    make datasheet RUN=build/signoff/timer REVISION=<revision>
