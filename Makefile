@@ -14,7 +14,7 @@ include mk/flow.mk
 include mk/datasheet.mk
 
 # Lock the whole circuit at the typical corner and print its main figures
-lock: all
+lock: all flow
 	signoff sim signoff/timer.toml lock --corner typ
 	signoff sim signoff/timer.toml current --corner typ
 
