@@ -245,7 +245,7 @@ the kit's standard-cell SPICE for the logic on transistors. The long transients 
 stopped them on 'timestep too small' at the nanoamp nodes and the rail-held nodes of the phase generator. Note
 that some long transients still stop there with ngspice 45, since after a failed step ngspice restarts from
 the failed Newton iterate for the OSDI transistor models and the gate current model of the kit's PSP 103
-returns NaN at that point. The lock bench therefore runs its transient in segments, each started from the node
+returns NaN at that point. The long benches therefore run their transients in segments, each started from the node
 voltages at the end of the one before, and runs a stopped segment again with another step ceiling. Where a
 bench needs a switching logic in a long transient, ``make cosim`` builds a d_cosim model of the wake logic,
 which loads clk with the Liberty capacitance of its clock pins.

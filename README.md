@@ -51,12 +51,11 @@ only after two successive samples agree.
 
 ## Results
 
-The timer's figures below are from `signoff run signoff/timer.toml` on revision 39cdccc (Dec 25, 08:37 to
-09:25, build/signoff/timer), on the schematics with estimated wire loads. The phases_range rows timed out at
-10 minutes in that run, and their figures come from `signoff sim signoff/timer.toml phases_range` of the next
-revision, which runs that bench with a 10 ns ceiling first and 20 minutes. The block figures marked extracted
-come from the sign-off run of each block's own configuration of an earlier revision, each of which ended
-SIGNOFF PASS. Loop-model figures are marked model.
+The timer's figures below are from `signoff run signoff/timer.toml` in CI on a clean clone of revision fbd51a7
+(Dec 25, 09:39 to 10:37, build/signoff/timer), which ended SIGNOFF OPEN, on the schematics with estimated wire
+loads. The block figures marked extracted come from the sign-off run of each block's own configuration in the
+same CI run, each of which ended SIGNOFF PASS. Loop-model figures are marked model. The datasheet's tables and
+plots are generated from the same run.
 
 The long transients run in segments of 100 us that start from the node voltages of the one before, because
 ngspice 45 restarts a rejected step of the kit's OSDI transistors from the failed Newton iterate, where the
