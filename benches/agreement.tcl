@@ -1,7 +1,6 @@
 # Loop model against the transistors
 
 source [file join [file dirname [file normalize [info script]]] loop_runs.tcl]
-source [file join [file dirname [file normalize [info script]]] segments.tcl]
 
 measure::main {
     set environment [runs::environment]

@@ -33,17 +33,6 @@ cwake wake 0 50f
 "
 }
 
-# Write the start-up file of ngspice into a folder
-proc write_init {folder} {
-    set pdk $::env(PDK_ROOT)/ihp-sg13g2
-    set channel [open $folder/.spiceinit w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $channel "osdi $pdk/libs.tech/ngspice/osdi/$model.osdi"
-    }
-    close $channel
-}
-
 # Find the register whose output reaches a net, through the flow's buffers
 proc register_of {text net} {
     for {set hop 0} {$hop < 4} {incr hop} {
@@ -81,7 +70,7 @@ measure::main {
     set run $::env(SIGNOFF_DIR)
     set vdd [expr {double($::env(SIGNOFF_VDD))}]
     set environment [dict create run $run header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) vdd $vdd]
-    write_init $run
+    segments::write_init $run
 
     # Lock the core with the logic co-simulated
     # The logic as transistors makes every time step about ten times dearer, so only the short window after
@@ -128,7 +117,7 @@ measure::main {
     # leakage of the cells that the flow adds is counted.
     set window $run/window
     file mkdir $window
-    write_init $window
+    segments::write_init $window
     set deck [open $window/current.sp w]
     puts $deck [bench_top "Wake-up timer supply current with the logic on transistors" $cells "{vdd}"]
     puts $deck ".include $root/$routed"

@@ -15,28 +15,8 @@ proc window {table column from to} {
 }
 
 measure::main {
-    foreach key {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-        if {![info exists ::env($key)] || $::env($key) eq ""} {
-            measure::fail "$key is not set"
-        }
-    }
-    foreach needed [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) build/logic/wake_logic_cosim.spice] {
-        if {![file isfile $needed]} {
-            measure::fail "$needed is missing"
-        }
-    }
-    set run $::env(SIGNOFF_DIR)
-    set environment [dict create run $run header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
-                         vdd [expr {double($::env(SIGNOFF_VDD))}]]
-
-    # Write the start-up file of ngspice
-    set pdk $::env(PDK_ROOT)/ihp-sg13g2
-    set channel [open $run/.spiceinit w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $channel "osdi $pdk/libs.tech/ngspice/osdi/$model.osdi"
-    }
-    close $channel
+    set environment [segments::setup build/logic/wake_logic_cosim.spice]
+    set run [dict get $environment run]
 
     # Run the transient
     # The first segment runs past the release of preset at every corner, so each later one starts with the

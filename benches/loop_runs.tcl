@@ -1,6 +1,7 @@
 # Loop model runs
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts loop_parameters.tcl]
+source [file join [file dirname [file normalize [info script]]] segments.tcl]
 
 namespace eval runs {
     variable root [pwd]
@@ -31,18 +32,6 @@ proc runs::environment {} {
     }
     return [dict create run $::env(SIGNOFF_DIR) header $::env(SIGNOFF_HEADER) \
                 netlist $::env(SIGNOFF_NETLIST) vdd [expr {double($::env(SIGNOFF_VDD))}]]
-}
-
-# Write the start-up file of ngspice
-proc runs::write_init {run} {
-    set pdk $::env(PDK_ROOT)/ihp-sg13g2
-    set channel [open $run/.spiceinit w]
-    puts $channel "set num_threads=1"
-    puts $channel "set ng_nomodcheck"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $channel "osdi $pdk/libs.tech/ngspice/osdi/$model.osdi"
-    }
-    close $channel
 }
 
 # Copy a deck into the run folder with the corner's header and netlist
@@ -97,7 +86,7 @@ proc runs::parameters {environment} {
     variable name
     set run [dict get $environment run]
     set vdd [dict get $environment vdd]
-    write_init $run
+    segments::write_init $run
 
     # Converter charge and its two poles
     write_deck $root/model/parameters/converter.sp converter.sp $environment

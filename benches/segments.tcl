@@ -8,6 +8,36 @@ namespace eval segments {
     variable first_uic 0
 }
 
+# Write the start-up file of ngspice into a folder
+proc segments::write_init {folder} {
+    set pdk $::env(PDK_ROOT)/ihp-sg13g2
+    set channel [open $folder/.spiceinit w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $channel "osdi $pdk/libs.tech/ngspice/osdi/$model.osdi"
+    }
+    close $channel
+}
+
+# Read the signoff environment of a command bench and prepare its run folder
+# Every file given must exist too. Returns the run folder, header, netlist and supply.
+proc segments::setup {args} {
+    foreach key {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+        if {![info exists ::env($key)] || $::env($key) eq ""} {
+            measure::fail "$key is not set"
+        }
+    }
+    foreach needed [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) {*}$args] {
+        if {![file isfile $needed]} {
+            measure::fail "$needed is missing"
+        }
+    }
+    set run $::env(SIGNOFF_DIR)
+    write_init $run
+    return [dict create run $run header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
+                vdd [expr {double($::env(SIGNOFF_VDD))}]]
+}
+
 # Value of a number with an SI suffix
 proc segments::number {text} {
     if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?$} $text -> mantissa suffix]} {

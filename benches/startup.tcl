@@ -13,23 +13,8 @@ proc branch {case} {
 }
 
 measure::main {
-    foreach key {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-        if {![info exists ::env($key)] || $::env($key) eq ""} {
-            measure::fail "$key is not set"
-        }
-    }
-    set run $::env(SIGNOFF_DIR)
-    set environment [dict create run $run header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
-                         vdd [expr {double($::env(SIGNOFF_VDD))}]]
-
-    # Write the start-up file of ngspice
-    set pdk $::env(PDK_ROOT)/ihp-sg13g2
-    set channel [open $run/.spiceinit w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $channel "osdi $pdk/libs.tech/ngspice/osdi/$model.osdi"
-    }
-    close $channel
+    set environment [segments::setup]
+    set run [dict get $environment run]
 
     # Record both cases
     # 400 us is long enough that a start through leakage alone shows as a late figure and not as none. The

@@ -140,9 +140,9 @@ Review of the first cut
 -----------------------
 
 The first cut's netlists and waveforms were reviewed after it locked at the typical corner. The last column
-names the row that covers each case and its result in the sign-off run of this revision
-(``signoff run signoff/timer.toml``, Dec 25, 03:49 to 04:11), on the schematics with estimated wire loads. Several long transients of that run stopped on
-'timestep too small' (R24), so some rows have no value at one or two corners.
+names the row that covers each case and its result in the sign-off run of CI on a clean clone of revision
+fbd51a7 (Dec 25, 09:39 to 10:37), on the schematics with estimated wire loads. The long transients of that run
+went in segments restarted from node voltages (R24).
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +161,8 @@ names the row that covers each case and its result in the sign-off run of this r
        the load diode voltage of the amplifier at every corner. A gate-current return on da cancels the load's
        gate current at 70 C.
      - amplifier_offset: met at every corner (-0.26 mV at fast), missed at the ff, 1.32 V, 70 C crossing
-       with wcs passives (+0.67 mV). vctrl_band: -7.9 mV at fast, no value at typical and slow (solver stops)
+       with wcs passives (+0.67 mV, a crossing run of an earlier revision). vctrl_band: -7.9 mV to +8.2 mV,
+       met at every corner
    * - R14
      - The ring floor sink, a 0.3 um device, carried 23% of iconv at fast, so the floor sat at 0.89 of lock.
      - high
@@ -175,8 +176,8 @@ names the row that covers each case and its result in the sign-off run of this r
      - The control current is bounded at five quarters of the reference current (top 1.97 to 2.34 times
        1/(RC)), and the phase generator is redrawn as a starved sharpener with edge detectors, one
        regenerative stage and a NOR latch that works to the top.
-     - ring_top met at every corner and crossing. phases_range met at slow and fast, no value at typical
-       (solver stop at 627 us). missed_phases: 0 at fast, no value at typical and slow
+     - ring_top met at every corner and crossing. phases_range met at every corner (gap 74 ns to 217 ns).
+       missed_phases: 0 at every corner
    * - R16
      - vsample drooped about 1.8 mV between samples at 70 C.
      - medium
@@ -188,19 +189,20 @@ names the row that covers each case and its result in the sign-off run of this r
      - high
      - Logic cut to 109 cells (about 30 nA by Liberty). Phase generator redrawn with two sharpener units and
        edge detectors.
-     - phases_current: 9.2 nA at typical, 22.3 nA at fast, met. supply_current: no value (pending)
+     - phases_current: 9.2 nA at typical, 22.3 nA at fast, met. supply_current: no value (pending), the
+       analog core alone draws 118.1 nA at typical (current_split)
    * - R18
      - The planted start-up fault started by leakage after the 160 us record, so it gave no value.
      - medium
      - The startup record runs 400 us.
-     - startup_gate_on_vdd: startup_time has no value at typical without the fault (solver stop at 384 us), so
-       the fault is not judged yet (pending)
+     - startup_gate_on_vdd: with the fault startup_time is 160.9 us at typical, a fail, but gives no value at
+       slow, so signoff does not count the fault as caught (pending)
    * - R19
      - A ck-to-phase delay under a tenth of the top period at slow would have cost 50 nA to 85 nA of bias.
      - high
      - A quarter of the top period is enough. The edge detectors snap the sharpener node, so two starved units
        suffice.
-     - phases_delay: 0.19 at slow, 0.15 at fast, no value at typical
+     - phases_delay: 0.15 to 0.19, met at every corner
    * - R20
      - The current budget was stale.
      - medium
@@ -210,7 +212,7 @@ names the row that covers each case and its result in the sign-off run of this r
      - At slow, preset charged C_L from the tail alone and the slew it was meant to save came back.
      - medium
      - A switched copy of several reference units feeds the replica while preset is high.
-     - preset_release: 42 us at fast, no value at typical and slow (solver stops)
+     - preset_release: 42 us to 136 us (slow), met at every corner
    * - R22
      - A droop bound of 0.1% of vref allowed only about 3 pA of leakage.
      - low
@@ -220,14 +222,15 @@ names the row that covers each case and its result in the sign-off run of this r
      - The current bench's window stopped at 9.3 us and carried only the core's internal nodes.
      - high
      - The window carries every timer node with the ports and uses a 5 ns step ceiling.
-     - supply_current: the lock part of the bench now stops at 84 us (R24). Not passed
+     - supply_current: the lock part now runs in segments, but the window with the logic on transistors
+       stops 11.85 us in at the same instant with every ceiling tried. Not passed
    * - R24
      - Long transients stop on 'timestep too small' at random points. After a failed step ngspice restarts
        OSDI models from the failed Newton iterate, and the gate current of the kit's PSP 103 returns NaN there.
      - high
      - None in the circuits: every step ceiling, integration method, tolerance and phase generator variant
-       tried only moved the stops. With the gate current switched off in a scratch copy of the models the stress
-       runs went through. Rows without a value stay pending with the time of the stop.
+       tried only moved the stops. The long benches run in segments, each started from the node voltages of
+       the one before, and a stopped segment runs again with another step ceiling.
      - solver-stop note; solver-stops row of the pending list (tool)
    * - R25
      - The mismatch bench gave no value in some samples, since its operating point fell back on a 10 us
