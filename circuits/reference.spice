@@ -73,7 +73,7 @@ xm8a d8 vpg vdd vdd sg13_lv_pmos w=1u l=32u
 xm8e iphase vc d8 vdd sg13_lv_pmos w=2u l=1u
 
 * off state
-* en low lifts vpg and grounds vn, so every branch is cut
+* en low lifts vpg and grounds vn, but xm4e still feeds vc and xm2 still conducts at ff and 70 C
 xoffp vpg en vdd vdd sg13_lv_pmos w=0.15u l=1u
 xoffn vn enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 

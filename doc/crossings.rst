@@ -90,16 +90,19 @@ gives their cause.
      - met at x1, no value at x2 and x3
    * - phases_range (missed, gap, delay)
      - stop at 92 us
-     - stop at 428 us
+     - stop at 428 us on the schematic, and the extracted blocks fail to lock
      - 0, 99 ns, 0.12
      - 0, 20 ns, 0.25
-     - met at x3, no value at x1 and x2
+     - met at x3, no value at x1, failing at x2 with the extracted blocks
    * - startup_time
      - 23.7 us
      - stop at 205 us
      - 22.2 us
      - 100 us
      - met at x1 and x3, no value at x2
+
+At x2 the extracted blocks fail to lock. The loop latches at the ring's top, because the drawn phase generator
+drops p1 there, and the row freq_extracted is failing at this crossing.
 
 The amplifier misses its offset row at the ff, 1.32 V, 70 C crossing with wcs passives. Its systematic offset
 at 70 C comes from the gate current of the load, which the return device xgi cancels at the fast corner (bcs

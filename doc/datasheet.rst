@@ -49,7 +49,8 @@ Pins
      - 1.08 V to 1.32 V, 0 C to 70 C, sg13_lv devices only
    * - en
      - input
-     - High enables the timer. Low stops every analog branch, resets the wake logic and ends any wake pulse
+     - High enables the timer. Low stops the ring and the phase generator, resets the wake logic and ends any
+       wake pulse. The reference is not fully cut at the fast corner and keeps drawing current while en is low
    * - period_sel3..0
      - input
      - Period code. The period is 2^(period_sel+6) clock cycles
@@ -68,9 +69,10 @@ Operation
 Enable
 ~~~~~~
 
-While en is low, every analog branch is off, the ring is stopped, vctrl and the converter nodes sit at vss,
-the wake logic is held in reset and wake is low. You start the timer by raising en, and every step below
-follows from that edge.
+While en is low, the ring and the phase generator are stopped, vctrl and the converter nodes sit at vss, the
+wake logic is held in reset and wake is low. The reference is not fully cut at the fast corner and keeps
+drawing current while en is low. You start the timer by raising en, and every step below follows from that
+edge.
 
 Reference start-up and ready
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -78,8 +80,10 @@ Reference start-up and ready
 After en rises, a diode-connected start-up branch injects current into the beta-multiplier reference until it
 is biased, and is then cut off (row ``startup_off``). The reference settles within the time of row
 ``startup_time``, whether it starts from en or from a supply ramp with en already high. Once the reference is
-biased, ready rises. The wake logic is held in reset while ready is low, so registers that powered up at random
-during a supply ramp are never released early.
+biased, ready rises, and the wake logic is held in reset while ready is low. With en tied to vdd, ready holds
+the wake logic in reset through a fast supply ramp such as the 10 us ramp of the startup bench. A slower ramp,
+such as one of a millisecond, leaves ready following vdd and the logic is not reset, so hold en low until vdd
+is within its range.
 
 Preset and lock
 ~~~~~~~~~~~~~~~
@@ -178,9 +182,9 @@ that is steady before en rises is used from the first pulse on.
 en falling
 ~~~~~~~~~~
 
-A falling en stops every analog branch, resets the wake logic and ends any wake pulse at once, whatever the
-state of the counter. A falling ready has the same effect on the logic. The next rising en starts again from
-the reference start-up, with a full hold-off before the first pulse.
+A falling en stops the ring and the phase generator, resets the wake logic and ends any wake pulse at once,
+whatever the state of the counter. A falling ready has the same effect on the logic. The next rising en starts
+again from the reference start-up, with a full hold-off before the first pulse.
 
 Electrical characteristics
 --------------------------

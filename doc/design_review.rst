@@ -245,3 +245,9 @@ went in segments restarted from node voltages (R24).
      - medium
      - Taken out again. The locked rows come before the stretch row.
      - mismatch_budget: -4.61% at typical, missed (stretch)
+   * - R27
+     - ready follows vdd on a millisecond ramp with en high. At ff the reference conducts with en low. The
+       extracted blocks do not lock at the x2 crossing.
+     - high
+     - Documents narrowed.
+     - No bench. freq_extracted and crossings pending

@@ -41,7 +41,7 @@ hold, so the amplifier sees the voltage at which C left node s and not the sawto
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.08 V to 1.32 V |
-| en | input | High enables the timer. Low stops every branch and ends any wake pulse |
+| en | input | High enables the timer. Low stops the ring and the phase generator, resets the wake logic and ends any wake pulse. The reference is not fully cut at the fast corner and keeps drawing current while en is low |
 | period_sel3..0 | input | Period of 2^(period_sel+6) cycles, from 0.64 ms to 21 s at 100 kHz |
 | width_sel3..0 | input | Pulse of 2^width_sel cycles, clamped to half the period |
 | wake | output | Periodic wake pulse. The first pulse comes 512 cycles after the logic leaves reset |
@@ -87,7 +87,7 @@ notes in doc/notes/ describe the cause and how the restart was checked against r
 | phases_range (missed, gap, delay) | 0, 74 ns (fast) to 217 ns, 0.15 to 0.19 | 0, 20 ns, 0.25 | met |
 | amplifier_offset | -0.26 mV to -0.09 mV | ±0.4 mV | met |
 | hold_droop | 0.04% to 0.10% | 0.3% | met |
-| freq_extracted | not run: timer.toml still simulates the schematics | ±3% | pending |
+| freq_extracted | fails at the ss, 1.08 V, 0 C crossing with bcs passives, where the extracted blocks do not lock. The loop latches at the ring's top because the drawn phase generator drops p1 there. Not run at the corners, because timer.toml still simulates the schematics | ±3% | pending |
 | reference, extracted: iconv ratio | 0.10% to 0.46% | ±1% | met |
 | converter, extracted: transfer | -0.50% to -0.82% | ±2% | met |
 | converter, extracted: C_H parasitic on node s | 0.52% to 0.63% of C | 0.8% | met |
