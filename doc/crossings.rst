@@ -90,7 +90,7 @@ gives their cause.
      - met at x1, no value at x2 and x3
    * - phases_range (missed, gap, delay)
      - stop at 92 us
-     - stop at 428 us on the schematic, and the extracted blocks fail to lock
+     - stop at 428 us on the schematic, no lock with the extracted blocks
      - 0, 99 ns, 0.12
      - 0, 20 ns, 0.25
      - met at x3, no value at x1, failing at x2 with the extracted blocks
@@ -101,8 +101,8 @@ gives their cause.
      - 100 us
      - met at x1 and x3, no value at x2
 
-At x2 the extracted blocks fail to lock. The loop latches at the ring's top, because the drawn phase generator
-drops p1 there, and the row freq_extracted is failing at this crossing.
+With the extracted blocks the loop latches at the ring's top at x2, because the drawn phase generator drops p1
+there, so freq_extracted fails at this crossing.
 
 The amplifier misses its offset row at the ff, 1.32 V, 70 C crossing with wcs passives. Its systematic offset
 at 70 C comes from the gate current of the load, which the return device xgi cancels at the fast corner (bcs
